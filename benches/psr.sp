@@ -1,0 +1,16 @@
+Bouvane supply rejection bench
+.param sel=0 iload=30m late=0
+.include fixture.spice
+
+vbat batsrc 0 dc {vdd} ac 1
+vsel selsrc 0 {sel*vdd}
+iload vout 0 {iload}
+
+.control
+set num_threads=1
+ac dec 20 1k 10meg
+meas ac ripple find vm(vout) at=50k
+let rejection = -20 * log10(ripple)
+echo "psr_db = $&rejection"
+.endc
+.end

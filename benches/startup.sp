@@ -1,0 +1,21 @@
+Bouvane start-up bench
+.param sel=0 iload=100u late=0
+.include fixture.spice
+
+* 10 us battery ramp
+vbat batsrc 0 pwl(0 0 10u {vdd})
+vsel selsrc 0 pwl(0 0 10u {sel*vdd})
+* the core draws its current only once it has a supply
+bload vout 0 i={iload}*tanh(max(v(vout), 0)/50m)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 10n 120u uic
+meas tran held max v(vout) from=0 to=19u
+echo "off_v = $&held"
+wrdata vout.dat v(vout)
+.endc
+.end

@@ -1,0 +1,15 @@
+.subckt ldo_buf VBAT VSS B PG VBP BIAS_OK
+* follower, body on its own source in its own n-well
+* 400 um keeps it near weak inversion at ss_cold so that B stays above the amplifier floor
+xfol VSS B PG PG sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=4 ad=29 as=29 pd=200.6 ps=200.6
+
+* pull-up, 40 units of the VBP contract (40 uA)
+xpu PG VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* hold-off while the bias is missing
+xhold PG BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* estimated wire loads
+cw_pg PG VSS 20f
+cw_b B VSS 5f
+.ends ldo_buf
