@@ -8,10 +8,10 @@ iload vout 0 {iload}
 
 .control
 set num_threads=1
-dc iload 100u 30m 100u
-meas dc light find v(vout) at=100u
-meas dc full find v(vout) at=30m
-let regulation = abs(light - full) * 1000
+op
+alter iload dc = 30m
+op
+let regulation = abs(op1.v(vout) - op2.v(vout)) * 1000
 echo "load_reg_mv = $&regulation"
 .endc
 .end

@@ -35,6 +35,11 @@ xsense_sink_b SENSE VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=
 * a resistor rather than a long pfet, because its current scales with VBAT
 * like the pin leakage and so still wins when VBAT is near 1 V
 xsense_load VBAT SENSE VSS sky130_fd_pr__res_high_po w=0.35 l=3600
+* 5 pF to VBAT carries SENSE up with the battery ramp, and the sink then needs
+* about 7 us to pull it down, so the loop starts from B and PG at VBAT only after
+* the ramp; released earlier, the amplifier has no headroom, B collapses and
+* VOUT follows the battery to 3 V
+xsense_delay VBAT SENSE sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * output inverter, balanced drive
 xok_p BIAS_OK SENSE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,85 @@
+.subckt ldo_ea VBAT VSS VREF FB B A TAIL TRK RFB ROUT VBP VBN VCP VCN BIAS_OK
+
+* fixed tail, a tenth of the vbp unit (0.1 uA)
+xtail TAIL VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, 200 um2 each for offset, weak inversion up to 3 uA
+xinfb fold_fb FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xinref A VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+
+* sink bias, 0.44 uA into a long diode
+* the sinks run at about 0.3 V overdrive to keep their offset share small, where vbn
+* would give 0.2 V. l above 20 um leaves the model bins, so long devices are stacks.
+xnbsrc sink_bias VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbdiode1 sink_bias sink_bias sink_bias_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xnbdiode2 sink_bias_1 sink_bias sink_bias_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xnbdiode3 sink_bias_2 sink_bias sink_bias_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xnbdiode4 sink_bias_3 sink_bias sink_bias_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xnbdiode5 sink_bias_4 sink_bias sink_bias_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xnbdiode6 sink_bias_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* folding sinks, about 1 uA, 2400 um2 each
+xsinkfb1 fold_fb sink_bias sink_fb_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkfb2 sink_fb_1 sink_bias sink_fb_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkfb3 sink_fb_2 sink_bias sink_fb_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkfb4 sink_fb_3 sink_bias sink_fb_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkfb5 sink_fb_4 sink_bias sink_fb_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkfb6 sink_fb_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkout1 A sink_bias sink_out_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkout2 sink_out_1 sink_bias sink_out_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkout3 sink_out_2 sink_bias sink_out_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkout4 sink_out_3 sink_bias sink_out_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkout5 sink_out_4 sink_bias sink_out_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkout6 sink_out_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* load tracking sinks, 1:1 copies of trk
+* 1600 um2 is a compromise: larger cuts offset at full load but slows the trk node,
+* which then lags the tail current during a load step.
+xtrkdiode TRK TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xtrkfb fold_fb TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xtrkout A TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+
+* load tracking return, 0.85 of trk, sourced at RFB and ROUT by replica slices
+* that follow PG directly, so the return into B never lags the sinks below it
+* and the tracking loop through B stays negative at high frequency
+
+* nmos cascodes, moderate inversion at full load
+* 40/1 rather than wider, because their gate capacitance at A sets the pole of Cc
+* through the cascode, which limits the margin from 1 to 10 mA
+xcasnfb mirror VCN fold_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcasnout B VCN A VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* pmos cascodes, bodies on their own sources
+* each sits in its own n-well. the lower threshold leaves the mirror about 0.5 V.
+xcaspfb mirror VCP mirror_fb mirror_fb sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xcaspout B VCP mirror_out mirror_out sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xcastfb mirror VCP RFB RFB sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1 nf=3 ad=87 as=87 pd=600.6 ps=600.6
+xcastout B VCP ROUT ROUT sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1 nf=3 ad=87 as=87 pd=600.6 ps=600.6
+
+* mirror, 1440 um2 stacks at about 0.3 V overdrive
+xmirfb1 mirror_fb mirror mirror_fb_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmirfb2 mirror_fb_1 mirror mirror_fb_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmirfb3 mirror_fb_2 mirror mirror_fb_3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmirfb4 mirror_fb_3 mirror VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmirout1 mirror_out mirror mirror_out_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmirout2 mirror_out_1 mirror mirror_out_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmirout3 mirror_out_2 mirror mirror_out_3 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmirout4 mirror_out_3 mirror VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* hold-off while the bias is absent
+* the second switch parks the mirror gate, which would otherwise float with vcp high.
+xholdb B BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdmirror mirror BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+cw_b B VSS 15f
+cw_a A VSS 15f
+cw_fold_fb fold_fb VSS 10f
+cw_mirror mirror VSS 20f
+cw_tail TAIL VSS 5f
+cw_trk TRK VSS 20f
+cw_rfb RFB VSS 15f
+cw_rout ROUT VSS 15f
+cw_sink_bias sink_bias VSS 20f
+
+.ends
