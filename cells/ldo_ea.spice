@@ -1,22 +1,48 @@
 .subckt ldo_ea VBAT VSS VREF FB B A TAIL TRK RFB ROUT VBP VBN VCP VCN BIAS_OK
 
+* soft start, 5 us on the reference
+* the sink bias and the mirror stacks charge tens of pF from about 1 uA and settle
+* some 20 us after power-up; until the mirror is up, B is held at VBAT and the
+* reference at VSS, so the loop wakes balanced at VOUT = 0 and follows the ramp
+xrsoft VREF vref_soft VSS sky130_fd_pr__res_high_po w=0.35 l=1100
+xcsoft vref_soft VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xsoftclamp vref_soft waking VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror_ok rises once a copy of the mirror carries more than an eighth unit,
+* near a third of its settled current
+xmirsense mirror_ok mirror VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirsink mirror_ok VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ready latch, set once by mirror_ok and re-armed only by a loss of bias
+* a load step can starve the mirror for a moment, and a hold that followed
+* mirror_ok would then pin B at VBAT and leave the loop dead under load
+xwakeset waking mirror_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwakeup waking VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwakekeep waking ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm waking BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* waking follows the battery ramp, so the latch powers up not ready
+xcwake VBAT waking sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xreadyp ready waking VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreadyn ready waking VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdwake B ready VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * fixed tail, a tenth of the vbp unit (0.1 uA)
 xtail TAIL VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 200 um2 each for offset, weak inversion up to 3 uA
 xinfb fold_fb FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
-xinref A VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xinref A vref_soft TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 
-* sink bias, 0.44 uA into a long diode
+* sink bias, 1.3 uA into a long diode
+* three units rather than one, so the 30 pF of stack gates charges in about 15 us
 * the sinks run at about 0.3 V overdrive to keep their offset share small, where vbn
 * would give 0.2 V. l above 20 um leaves the model bins, so long devices are stacks.
-xnbsrc sink_bias VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbdiode1 sink_bias sink_bias sink_bias_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xnbdiode2 sink_bias_1 sink_bias sink_bias_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xnbdiode3 sink_bias_2 sink_bias sink_bias_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xnbdiode4 sink_bias_3 sink_bias sink_bias_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xnbdiode5 sink_bias_4 sink_bias sink_bias_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xnbdiode6 sink_bias_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xnbsrc sink_bias VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnbdiode1 sink_bias sink_bias sink_bias_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xnbdiode2 sink_bias_1 sink_bias sink_bias_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xnbdiode3 sink_bias_2 sink_bias sink_bias_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xnbdiode4 sink_bias_3 sink_bias sink_bias_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xnbdiode5 sink_bias_4 sink_bias sink_bias_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xnbdiode6 sink_bias_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * folding sinks, about 1 uA, 2400 um2 each
 xsinkfb1 fold_fb sink_bias sink_fb_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -77,6 +103,9 @@ cw_a A VSS 15f
 cw_fold_fb fold_fb VSS 10f
 cw_mirror mirror VSS 20f
 cw_tail TAIL VSS 5f
+cw_waking waking VSS 3f
+cw_mirror_ok mirror_ok VSS 3f
+cw_ready ready VSS 3f
 cw_trk TRK VSS 20f
 cw_rfb RFB VSS 15f
 cw_rout ROUT VSS 15f

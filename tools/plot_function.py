@@ -20,8 +20,8 @@ def main(argv):
         return 1
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
     axis.plot(data[:, 0] * 1e6, data[:, -1], linewidth=0.8)
-    for time, label in ((0, "ramp"), (70, "30 mA"), (110, "1 mA"), (150, "1.8 V"),
-                        (260, "30 mA"), (300, "0.1 mA"), (350, "1.1 V")):
+    for time, label in ((0, "ramp"), (110, "30 mA"), (150, "1 mA"), (190, "1.8 V"),
+                        (250, "30 mA"), (290, "0.1 mA"), (340, "1.1 V")):
         axis.annotate(label, (time, 0.05), fontsize=7, rotation=90, va="bottom")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (V)")
