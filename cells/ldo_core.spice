@@ -3,7 +3,7 @@
 
 .subckt ldo_core VBAT VSS VREF FB VOUT PG TAIL TRK RFB ROUT VBP VBN VCP VCN BIAS_OK
 xea VBAT VSS VREF FB B A TAIL TRK RFB ROUT VBP VBN VCP VCN BIAS_OK ldo_ea
-xbuf VBAT VSS B PG VOUT VBP VBN BIAS_OK ldo_buf
+xbuf VBAT VSS B PG VBP BIAS_OK ldo_buf
 
 * compensation, VOUT into the output-side cascode source (0.5 pF)
 xcc VOUT A sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6

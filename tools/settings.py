@@ -20,7 +20,6 @@ COPIED = ["cells", "benches", "signoff", "tools"]
 
 CB = "xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2"
 PGDIODE = "xrpg PG PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=70 "
-KICK = "xkick_en kick_en BIAS_OK VSS VSS"
 
 
 def cb(width):
@@ -31,18 +30,12 @@ def pg_diode(width):
     return ("ldo.spice", PGDIODE, f"xrpg PG PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w={width} ")
 
 
-NO_KICK = ("ldo_buf.spice", KICK, "rkick_off kick_en VSS 1e12\n*" + KICK)
-
-# Cc is 0.5 pF; C_B of 2, 1 and 0.5 pF gives Cc/C_B of 0.25, 0.5 and 1
+# Cc is 0.5 pF; C_B of 2, 1.5 and 1 pF gives Cc/C_B of 0.25, 0.33 and 0.5
 SETTINGS = {}
-for ratio, width in (("0.25", 31.5), ("0.5", 22.2), ("1.0", 15.6)):
+for ratio, width in (("0.25", 31.5), ("0.33", 27.2), ("0.5", 22.2)):
     for share, diode in (("1:200", 35), ("1:100", 70), ("1:50", 140)):
-        for kick in (True, False):
-            name = f"cc_cb_{ratio}_pg_{share.replace(':', 'to')}_{'kick' if kick else 'nokick'}"
-            changes = [cb(width), pg_diode(diode)]
-            if not kick:
-                changes.append(NO_KICK)
-            SETTINGS[name] = (ratio, share, kick, changes)
+        name = f"cc_cb_{ratio}_pg_{share.replace(':', 'to')}"
+        SETTINGS[name] = (ratio, share, [cb(width), pg_diode(diode)])
 
 
 class SettingError(RuntimeError):
@@ -103,12 +96,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
     chosen = args.only or list(SETTINGS)
-    rows = ["| Cc/C_B | PG diode share | kick | undershoot (mV) | release peak (V) | worst margin (deg) | where |",
-            "|---|---|---|---|---|---|---|"]
+    rows = ["| Cc/C_B | PG diode share | undershoot (mV) | release peak (V) | worst margin (deg) | where |",
+            "|---|---|---|---|---|---|"]
     for name in chosen:
-        ratio, share, kick, changes = SETTINGS[name]
+        ratio, share, changes = SETTINGS[name]
         undershoot, peak, (where, margin) = run_setting(name, changes, args.out, args.j)
-        rows.append(f"| {ratio} | {share} | {'on' if kick else 'off'} | {undershoot:.0f} | "
+        rows.append(f"| {ratio} | {share} | {undershoot:.0f} | "
                     f"{peak:.3f} | {margin:.1f} | {where} |")
         print(rows[-1], flush=True)
     table = os.path.join(args.out, "table.md")
