@@ -4,8 +4,10 @@
 * the sink bias and the mirror stacks charge tens of pF from about 1 uA and settle
 * some 20 us after power-up; until the mirror is up, B is held at VBAT and the
 * reference at VSS, so the loop wakes balanced at VOUT = 0 and follows the ramp
-xrsoft VREF vref_soft VSS sky130_fd_pr__res_high_po w=0.35 l=1100
-xcsoft vref_soft VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 250 kOhm and 20 pF rather than 1 MOhm and 5 pF, so that the tail ripple coupled
+* through the input device's gate moves vref_soft less
+xrsoft VREF vref_soft VSS sky130_fd_pr__res_high_po w=0.35 l=275
+xcsoft vref_soft VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xsoftclamp vref_soft waking VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror_ok rises once a copy of the mirror carries more than an eighth unit,
 * near a third of its settled current
@@ -70,11 +72,10 @@ xtrkout A TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd
 * and the tracking loop through B stays negative at high frequency
 
 * nmos cascodes, moderate inversion at full load
-* 100/0.5 carries the whole tracking sink out of B within the headroom, at a
-* quarter of the gate capacitance at A of 100/2, which set the pole of Cc through
-* the cascode and the margin from 1 to 10 mA; 40/1 starves B during a load step
-xcasnfb mirror VCN fold_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-xcasnout B VCN A VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* 40/1 rather than wider, because their gate capacitance at A sets the pole of Cc
+* through the cascode, which limits the margin from 1 to 10 mA
+xcasnfb mirror VCN fold_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcasnout B VCN A VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * pmos cascodes, bodies on their own sources
 * each sits in its own n-well. the lower threshold leaves the mirror about 0.5 V.
