@@ -4,7 +4,7 @@
 
 .subckt ldo VBAT VSS VOUT VREF IBIAS SEL
 xbias VBAT VSS IBIAS VBP VBN VCP VCN BIAS_OK ldo_bias
-xcore VBAT VSS VREF FB VOUT PGB TAIL TRK RFB ROUT VBP VBN VCP VCN BIAS_OK ldo_core
+xcore VBAT VSS VREF FB VOUT PGB TAIL TRK VBP VBN VCP VCN BIAS_OK ldo_core
 xdiv VOUT FB SEL VBAT VSS ldo_divider
 
 * pass device, 7 mm at 0.5 um spends headroom on overdrive rather than width
@@ -22,19 +22,12 @@ xrpg PG PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 ad=20.3 as=20.3 pd=
 xrtail tail_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=0.5 ad=0.34 as=0.34 pd=2.92 ps=2.92
 * 1:1000 into the folding sinks' mirror (30 uA at 30 mA)
 xrtrk trk_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6
-* 0.85 of that back into each side of the amplifier's cascode load
-xrrfb rfb_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5.95 l=0.5 ad=1.73 as=1.73 pd=12.5 ps=12.5
-xrrout rout_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=5.95 l=0.5 ad=1.73 as=1.73 pd=12.5 ps=12.5
 
 * limiters on VBP
 * a replica leaves its 1:N ratio once the pass device drops out, and an
 * unlimited copy then swamps the folding sinks and latches the loop with PG low
-* the three on TRK, RFB and ROUT are equal, so that in dropout the sinks and
-* the return cancel and the amplifier's mirror carries only its own share
 xltail TAIL VBP tail_rep VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xltrk TRK VBP trk_rep VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlrfb RFB VBP rfb_rep VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xlrout ROUT VBP rout_rep VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * estimated wire from the pass drains to the load, two squares of met4
 rwire DRN VOUT {2*sw_sky130_fd_pr__res_generic_m4_rs}

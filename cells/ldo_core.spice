@@ -1,8 +1,8 @@
 .include ldo_ea.spice
 .include ldo_buf.spice
 
-.subckt ldo_core VBAT VSS VREF FB VOUT PG TAIL TRK RFB ROUT VBP VBN VCP VCN BIAS_OK
-xea VBAT VSS VREF FB B A TAIL TRK RFB ROUT VBP VBN VCP VCN BIAS_OK ldo_ea
+.subckt ldo_core VBAT VSS VREF FB VOUT PG TAIL TRK VBP VBN VCP VCN BIAS_OK
+xea VBAT VSS VREF FB B A TAIL TRK VBP VBN VCP VCN BIAS_OK ldo_ea
 xbuf VBAT VSS B PG VBP BIAS_OK ldo_buf
 
 * compensation, VOUT into the output-side cascode source (0.5 pF)

@@ -1,4 +1,4 @@
-.subckt ldo_ea VBAT VSS VREF FB B A TAIL TRK RFB ROUT VBP VBN VCP VCN BIAS_OK
+.subckt ldo_ea VBAT VSS VREF FB B A TAIL TRK VBP VBN VCP VCN BIAS_OK
 
 * soft start, 5 us on the reference
 * the sink bias and the mirror stacks charge tens of pF from about 1 uA and settle
@@ -67,9 +67,15 @@ xtrkdiode TRK TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=5
 xtrkfb fold_fb TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 xtrkout A TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 
-* load tracking return, 0.85 of trk, sourced at RFB and ROUT by replica slices
-* that follow PG directly, so the return into B never lags the sinks below it
-* and the tracking loop through B stays negative at high frequency
+* load tracking return from vbat, 0.85 of trk
+* the mirror carries only the rest (1 to 3 uA at full load). a ratio near 1 would let
+* the tail current starve the mirror.
+* one matched mirror for both sides, because a mismatch between the two returns
+* lands at B and, over gm1, moves the output by several percent at full load
+xtrkp trk_p TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=85 l=8 ad=24.65 as=24.65 pd=170.58 ps=170.58
+xtpdiode trk_p trk_p VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=7.5 ad=29 as=29 pd=200.58 ps=200.58
+xtpfb trkp_fb trk_p VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=7.5 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xtpout trkp_out trk_p VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=7.5 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 
 * nmos cascodes, moderate inversion at full load
 * 40/1 rather than wider, because their gate capacitance at A sets the pole of Cc
@@ -81,8 +87,8 @@ xcasnout B VCN A VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80
 * each sits in its own n-well. the lower threshold leaves the mirror about 0.5 V.
 xcaspfb mirror VCP mirror_fb mirror_fb sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 xcaspout B VCP mirror_out mirror_out sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
-xcastfb mirror VCP RFB RFB sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1 nf=3 ad=87 as=87 pd=600.6 ps=600.6
-xcastout B VCP ROUT ROUT sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1 nf=3 ad=87 as=87 pd=600.6 ps=600.6
+xcastfb mirror VCP trkp_fb trkp_fb sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1 nf=3 ad=87 as=87 pd=600.6 ps=600.6
+xcastout B VCP trkp_out trkp_out sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1 nf=3 ad=87 as=87 pd=600.6 ps=600.6
 
 * mirror, 1440 um2 stacks at about 0.3 V overdrive
 xmirfb1 mirror_fb mirror mirror_fb_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -109,8 +115,7 @@ cw_waking waking VSS 3f
 cw_mirror_ok mirror_ok VSS 3f
 cw_ready ready VSS 3f
 cw_trk TRK VSS 20f
-cw_rfb RFB VSS 15f
-cw_rout ROUT VSS 15f
+cw_trk_p trk_p VSS 15f
 cw_sink_bias sink_bias VSS 20f
 
 .ends
