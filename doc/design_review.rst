@@ -43,3 +43,37 @@ The plan was reviewed before any design work against the specification and the l
      - serious
      - ldo_bias gives BIAS_OK, low while no bias current flows. PMOS switches on BIAS_OK pull B and PG to VBAT until the bias arrives.
      - rows held_off and peak_startup with IBIAS 20 us late and with VREF 20 us late.
+
+Changes made during design
+--------------------------
+
+The first cut changed the architecture in the places below. Each was found by simulation while the blocks were built. None has yet had the review that a change to the architecture needs, by reviewers with no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - The replica's tracking loop (PG, replica, the amplifier's bias, B, PG) never crosses the wire from the pass drains to VOUT. With the break there, the return ratio at 30 mA had a right-half-plane pole and no valid margin.
+     - serious
+     - Tian's probe sits in the estimated wire from the buffer to the pass gates, which every loop crosses.
+     - row phase_margin; tests of the margin measurement.
+   * - Once the pass device drops out, its replica slices leave their 1:N ratio, and the tracking sinks hold B and PG low. This is a second, latched operating point.
+     - serious
+     - Each tracking slice feeds its port through a PMOS limiter on VBP.
+     - rows function and accuracy (operating points and power-up).
+   * - Through a load step the tracking currents, many times the amplifier's own at B, race each other and pull B the wrong way.
+     - serious
+     - The tracking slices see PG through a 2 us low-pass.
+     - rows undershoot and function.
+   * - After power-up the amplifier's large matched devices take some 20 us to bias. Released earlier, the loop wakes far from balance and VOUT follows the battery.
+     - serious
+     - Soft start on the reference (250 kOhm, 20 pF) and a ready latch that holds B at VBAT until the amplifier's mirror carries a third of its current.
+     - rows startup, peak_startup and held_off.
+   * - The light-load loop cannot hold the output through a 0.1 to 30 mA step (undershoot above 1 V at every setting tried).
+     - serious
+     - None yet. A fast path whose gain falls with load is needed in the plan.
+     - row undershoot, open.
