@@ -16,20 +16,7 @@ set wr_vecnames
 save v(vout)
 tran 20n 450u uic
 
-* settled points and their nominal outputs, the first at the start-up limit
-meas tran v1 find v(vout) at=100u
-meas tran v2 find v(vout) at=145u
-meas tran v3 find v(vout) at=185u
-meas tran v4 find v(vout) at=245u
-meas tran v5 find v(vout) at=285u
-meas tran v6 find v(vout) at=335u
-meas tran v7 find v(vout) at=445u
-compose errors values $&v1/1.1 $&v2/1.1 $&v3/1.1 $&v4/1.8 $&v5/1.8 $&v6/1.8 $&v7/1.1
-let error = vecmax(abs(errors - 1)) * 100
-echo "error_pct = $&error"
-
-meas tran peak max v(vout)
-echo "peak_v = $&peak"
+* the settled points and their nominal outputs are read from function.dat
 wrdata function.dat v(vout)
 .endc
 .end

@@ -63,9 +63,14 @@ xsinkout6 sink_out_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad
 * load tracking sinks, 1:1 copies of trk
 * 1600 um2 is a compromise: larger cuts offset at full load but slows the trk node,
 * which then lags the tail current during a load step.
+* the sinks see TRK through 27 kOhm and their own 14 pF of gate, about 0.4 us,
+* so that through a load step the 0.85 return, which takes TRK directly, leads
+* them; led by the sinks instead, B was pulled down and the output overshot to
+* 2.9 V; 100 kOhm cost 4 dB of supply rejection at 50 kHz
+xrtrkslow TRK trk_slow VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xtrkdiode TRK TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
-xtrkfb fold_fb TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
-xtrkout A TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xtrkfb fold_fb trk_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xtrkout A trk_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 
 * load tracking return from vbat, 0.85 of trk
 * the mirror carries only the rest (1 to 3 uA at full load). a ratio near 1 would let
@@ -115,6 +120,7 @@ cw_waking waking VSS 3f
 cw_mirror_ok mirror_ok VSS 3f
 cw_ready ready VSS 3f
 cw_trk TRK VSS 20f
+cw_trk_slow trk_slow VSS 20f
 cw_trk_p trk_p VSS 15f
 cw_sink_bias sink_bias VSS 20f
 

@@ -16,10 +16,10 @@ Cascode pole at node A
    With the amplifier's output cascode at 100/2 um, the margin at 1 mA was 29 to 36 degrees (scratch). Its gate capacitance at A, beside Cc, put the pole of Cc through the cascode near 7 MHz. The cascodes are now 40/1 um. A 100/0.5 um cascode held the margin too, but it cost 2 dB of supply rejection at tt and gained nothing in the load step once the slew boost below was removed.
 
 Cc/C_B
-   With C_B at 1 pF the worst margin was 42.6 degrees at ff_hot and 10 mA (scratch). At 1.5 pF (Cc/C_B = 0.33) the smallest margin is 49.5 degrees at tt, 51.0 at ss_cold and 49.6 at ff_hot, all at 1 mA in the 1.1 V range (sign-off run).
+   With C_B at 1 pF the worst margin was 42.6 degrees at ff_hot and 10 mA (scratch). At 1.5 pF (Cc/C_B = 0.33) the smallest margin is 49.7 degrees at tt, 51.2 at ss_cold and 49.8 at ff_hot, all at 1 mA in the 1.1 V range (sign-off run).
 
 Tracking race through a load step
-   The amplifier's return of 0.85 of TRK goes through one more mirror node than the TRK sinks, so through a load step the sinks at A led the return into B by several microamps, against the amplifier's own 1 uA. That pulled B down, which raised the replica current again. Feeding the return from two separate replica slices removed the lag but then led the sinks, and their mismatch, about 1 uA of 25 uA at B over a gm1 of 60 uS, failed the accuracy row at 30 mA (9 of 120 samples, worst 5.2 %). The fix was to give the tracking slices PG through a 2 us low-pass (1 MOhm and 2 pF to VBAT), so that their currents follow the load as a bias and never race. The amplifier keeps its single matched return mirror.
+   The amplifier's return of 0.85 of TRK goes through one more mirror node than the TRK sinks, so through a load step the sinks at A led the return into B by several microamps, against the amplifier's own 1 uA. That pulled B down, which raised the replica current again. Feeding the return from two separate replica slices removed the lag but then led the sinks, and their mismatch, about 1 uA of 25 uA at B over a gm1 of 60 uS, failed the accuracy row at 30 mA (9 of 120 samples, worst 5.2 %). The fix has two parts. The tracking slices now see PG through a 2 us low-pass (1 MOhm and 2 pF to VBAT), so that their currents follow the load as a bias. And the TRK sinks see TRK through 27 kOhm and their own 14 pF of gate, so that the single matched return mirror leads them. With that, the function row is met at every corner. A 100 kOhm resistor there cost 4 dB of supply rejection at 50 kHz, because the sinks and the return then differ in phase on the ripple that TRK carries.
 
 Start-up
 --------
@@ -40,6 +40,7 @@ Testbench
 - At VBAT = 0 the operating point of the start-up transient came out with VOUT near -9 V. The start-up and function benches now start from rest (``uic``), as a power-up from a dead battery does.
 - An ideal 100 uA sink drags VOUT negative before the regulator is up, which a digital core never does. In the benches that start from rest, the load current is scaled by tanh(VOUT/50 mV), which is exact at any regulated level.
 - In the load bench the DC sweep lost convergence above a few milliamps. It now takes two operating points.
+- The function bench first built its settled error with ngspice's ``compose`` from expressions such as ``$&v1/1.1``. These were not evaluated, so the bench printed 0.215 % at tt while the sample 35 us after the 30 mA step read -2.5 mV. The error is now computed by ``tools/sampled.py`` from the waveform, with tests that include a collapsed output. Every function figure before that change was wrong, including the passes that drove the choices above, which were checked again on the printed samples.
 
 Load step
 ---------
@@ -56,49 +57,49 @@ At every setting tried, the undershoot on the 0.1 to 30 mA step is above 1 V, so
      - smallest margin (deg)
    * - 0.25
      - 1:200
-     - 1765
-     - 2.441
-     - 54.0
+     - 1763
+     - 2.543
+     - 54.1
    * - 0.25
      - 1:100
-     - 1916
-     - 2.517
-     - 56.5
+     - 1915
+     - 2.625
+     - 56.7
    * - 0.25
      - 1:50
-     - 2110
-     - 2.606
+     - 2108
+     - 2.719
      - 60.0
    * - 0.33
      - 1:200
-     - 1403
-     - 2.303
-     - 46.5
+     - 1401
+     - 2.393
+     - 46.7
    * - 0.33 (committed)
      - 1:100
-     - 1525
-     - 2.360
-     - 49.5
+     - 1523
+     - 2.455
+     - 49.7
    * - 0.33
      - 1:50
-     - 1674
-     - 2.427
-     - 53.6
+     - 1672
+     - 2.527
+     - 53.7
    * - 0.5
      - 1:200
-     - 1029
-     - 2.174
-     - 35.2
+     - 1027
+     - 2.253
+     - 35.5
    * - 0.5
      - 1:100
-     - 1128
-     - 2.215
-     - 38.7
+     - 1126
+     - 2.297
+     - 39.0
    * - 0.5
      - 1:50
-     - 1249
-     - 2.263
-     - 43.6
+     - 1247
+     - 2.350
+     - 43.8
 
 Every smallest margin is at 1 mA in the 1.1 V range. A larger Cc/C_B trades margin for undershoot, and a larger diode share trades undershoot for margin, so no setting reaches 100 mV with 45 degrees.
 
@@ -109,9 +110,9 @@ The transient path that the plan names was then built in the buffer and measured
 3. Proportional paths, in which the current of a sense capacitor was mirrored five times into B beyond a fixed dead zone, made no difference alone (3266 mV against 3266 mV without them, on the netlist before the amplifier's return was restored). With 1 pF sense capacitors, the fall and rise paths rang against each other through the buffer.
 4. An error-driven slew boost in the amplifier used two 1:2 dead-zone pairs on FB against the soft reference, mirrored twenty times into B. It brought the undershoot to 1135 mV but made a limit cycle at light load (function bench 109 %), as a relay around the two integrators at B and VOUT must.
 
-The undershoot row and the release-peak row therefore stay open, with 1481 to 1787 mV and 2.35 to 2.42 V (sign-off run). The same collapse is why the function row misses at ff_hot (91 %), where the output needs about 40 us to recover from the 30 mA step. The light-load loop is the limit of the plan. A fast path whose gain is high at light load and falls with load would answer it, but a switched C_B cannot be used, because its charge dump undoes the movement of B that the step needs. That change belongs in the plan and its review.
+The undershoot row and the release-peak row therefore stay open, with 1479 to 1785 mV and 2.43 to 2.54 V (sign-off run). The output recovers from the collapse before each settled point of the function bench, which is met at every corner (0.075 % at tt, 0.39 % at ff_hot). The light-load loop is the limit of the plan. A fast path whose gain is high at light load and falls with load would answer it, but a switched C_B cannot be used, because its charge dump undoes the movement of B that the step needs. That change belongs in the plan and its review.
 
 Supply rejection
 ----------------
 
-At 30 mA the loop gain at 50 kHz is 53 dB in the 1.1 V range and 46 dB in the 1.8 V range (scratch). Yet the rejection is 36.8 to 41.5 dB at tt and ff_hot, so the error enters at the amplifier's input. A node-by-node AC run at tt showed 1 mV/V of ripple on the soft-start node, coupled from the tail through the input device's gate. It also showed the rest as the amplifier's own supply asymmetry, FB sitting 11 mV/V from the reference. The soft start moved from 1 MOhm and 5 pF to 250 kOhm and 20 pF, which gained 0.5 dB. At ss_cold in the 1.8 V range (2.8 V in, 30 mA) the amplifier sits near its floor and the rejection is 21.8 dB (sign-off run), so that row stays open.
+At 30 mA the loop gain at 50 kHz is 53 dB in the 1.1 V range and 46 dB in the 1.8 V range (scratch). Yet the rejection is 34.3 to 39.4 dB at tt and ff_hot (sign-off run), so the error enters at the amplifier's input. A node-by-node AC run at tt showed 1 mV/V of ripple on the soft-start node, coupled from the tail through the input device's gate. It also showed the rest as the amplifier's own supply asymmetry, FB sitting 11 mV/V from the reference. The soft start moved from 1 MOhm and 5 pF to 250 kOhm and 20 pF, which gained 0.5 dB. Part of the remainder is TRK ripple. PG over-tracks the battery by a few percent to hold the pass device's current against its channel-length modulation, and the low-passed gate of the replica follows it, although the replica, cascoded by its limiter, needs no such correction. At ss_cold in the 1.8 V range (2.8 V in, 30 mA) the amplifier sits near its floor and the rejection is 21.7 dB (sign-off run, 30.3 dB in the 1.1 V range), so that row stays open.

@@ -67,7 +67,7 @@ The first cut changed the architecture in the places below. Each was found by si
      - rows function and accuracy (operating points and power-up).
    * - Through a load step the tracking currents, many times the amplifier's own at B, race each other and pull B the wrong way.
      - serious
-     - The tracking slices see PG through a 2 us low-pass.
+     - The tracking slices see PG through a 2 us low-pass, and the amplifier's tracking sinks see TRK through 27 kOhm, so that its matched return leads them.
      - rows undershoot and function.
    * - After power-up the amplifier's large matched devices take some 20 us to bias. Released earlier, the loop wakes far from balance and VOUT follows the battery.
      - serious

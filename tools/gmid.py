@@ -15,6 +15,9 @@ import tempfile
 
 import numpy as np
 
+from wrdata import NoFigure as MeasurementError
+from wrdata import read_columns
+
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 
 CORNERS = {
@@ -38,8 +41,6 @@ VGS_STEP = 0.01
 COLUMNS = ["vgs", "id", "id_per_w", "gm", "gm_id", "gds", "cgg", "ft"]
 
 
-class MeasurementError(RuntimeError):
-    pass
 
 
 def kit_header(corner):
@@ -109,23 +110,7 @@ wrdata {datafile} dc1.idd dc1.cgg idd2
 
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    if not os.path.exists(path):
-        raise MeasurementError(f"no ngspice output at {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 2:
-        raise MeasurementError(f"{path} holds no data")
-    names = lines[0]
-    try:
-        rows = [[float(value) for value in line] for line in lines[1:]]
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable number ({error})") from None
-    if any(len(row) != len(names) for row in rows):
-        raise MeasurementError(f"{path}: ragged rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: non-finite values")
-    return names, data
+    return read_columns(path)
 
 
 def table_from_sweep(vgs, id1, id2, cgg, width, dvds=DVDS):

@@ -19,11 +19,9 @@ import sys
 
 import numpy as np
 
+from wrdata import NoFigure, read_columns
+
 COLUMNS = 7
-
-
-class NoFigure(RuntimeError):
-    pass
 
 
 def return_ratio(vx, vy, iprobe):
@@ -33,21 +31,7 @@ def return_ratio(vx, vy, iprobe):
 
 
 def read_probe(path):
-    if not os.path.exists(path):
-        raise NoFigure(f"no probe data at {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise NoFigure(f"{path} holds too few points")
-    body = lines[1:] if not _numeric(lines[0]) else lines
-    try:
-        data = np.array([[float(value) for value in line] for line in body])
-    except ValueError:
-        raise NoFigure(f"{path}: unreadable line") from None
-    if data.ndim != 2 or data.shape[1] != COLUMNS:
-        raise NoFigure(f"{path}: expected {COLUMNS} columns")
-    if not np.all(np.isfinite(data)):
-        raise NoFigure(f"{path}: non-finite values")
+    _, data = read_columns(path, COLUMNS)
     freq = data[:, 0]
     if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
         raise NoFigure(f"{path}: frequencies are not positive and rising")
@@ -55,14 +39,6 @@ def read_probe(path):
     vy = data[:, 3] + 1j * data[:, 4]
     iprobe = data[:, 5] + 1j * data[:, 6]
     return freq, vx, vy, iprobe
-
-
-def _numeric(fields):
-    try:
-        [float(value) for value in fields]
-    except ValueError:
-        return False
-    return True
 
 
 def crossings(freq, gain):

@@ -25,7 +25,7 @@ def main(argv):
         axis.annotate(label, (time, 0.05), fontsize=7, rotation=90, va="bottom")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (V)")
-    axis.set_ylim(0, 2.1)
+    axis.set_ylim(-0.1, 3.4)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(argv[1])

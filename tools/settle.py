@@ -14,26 +14,11 @@ import sys
 
 import numpy as np
 
-
-class NoFigure(RuntimeError):
-    pass
+from wrdata import NoFigure, read_columns
 
 
 def read_wave(path):
-    if not os.path.exists(path):
-        raise NoFigure(f"no waveform at {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise NoFigure(f"{path} holds too few samples")
-    try:
-        data = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError:
-        raise NoFigure(f"{path}: unreadable line") from None
-    if data.ndim != 2 or data.shape[1] != 2:
-        raise NoFigure(f"{path}: expected time and one voltage")
-    if not np.all(np.isfinite(data)):
-        raise NoFigure(f"{path}: non-finite values")
+    _, data = read_columns(path, 2)
     time, volts = data[:, 0], data[:, 1]
     if np.any(np.diff(time) < 0):
         raise NoFigure(f"{path}: time runs backwards")
