@@ -116,3 +116,12 @@ Supply rejection
 ----------------
 
 At 30 mA the loop gain at 50 kHz is 53 dB in the 1.1 V range and 46 dB in the 1.8 V range (scratch). Yet the rejection is 34.3 to 39.4 dB at tt and ff_hot (sign-off run), so the error enters at the amplifier's input. A node-by-node AC run at tt showed 1 mV/V of ripple on the soft-start node, coupled from the tail through the input device's gate. It also showed the rest as the amplifier's own supply asymmetry, FB sitting 11 mV/V from the reference. The soft start moved from 1 MOhm and 5 pF to 250 kOhm and 20 pF, which gained 0.5 dB. Part of the remainder is TRK ripple. PG over-tracks the battery by a few percent to hold the pass device's current against its channel-length modulation, and the low-passed gate of the replica follows it, although the replica, cascoded by its limiter, needs no such correction. At ss_cold in the 1.8 V range (2.8 V in, 30 mA) the amplifier sits near its floor and the rejection is 21.7 dB (sign-off run, 30.3 dB in the 1.1 V range), so that row stays open.
+
+Block benches
+-------------
+
+Each block was first benched alone at tt with plain ngspice decks that are not kept in the project. The figures below are from those runs, on the blocks as they were handed over, before the changes above.
+
+- ldo_divider: tap ratio error 2e-5 % in both ranges, 7.49 uA at 1.8 V, 0.07 % sigma of the ratio over 30 samples, FB settled to 0.1 % within 120 ns of a SEL edge. The path from VOUT to FB has a pole near 10 MHz, which lies in the gm1 path and is inside every loop run since.
+- ldo_bias: 1.0 uA unit currents on VBP and VBN, BIAS_OK high 0.5 us after IBIAS arrives and low from a 1 V battery while it is absent.
+- ldo_ea: 77.6 dB of gain at the fixed currents and 68.7 dB at full tracking, offset sigma 2.3 to 2.8 mV over 30 samples at the three corners. The gain falls below 60 dB for B under about 0.6 V (44 dB at 0.5 V, fixed currents). At ss_cold and 30 mA, B sits in that region, which is part of why supply rejection misses there. The output cascode reaches 0.41 mS at full tracking, short of the 0.5 to 1 mS aimed at. That item is not a row, and the margin is met without it.

@@ -70,7 +70,7 @@ make test    # gm/ID tables, unit tests, then signoff run signoff/ldo.toml
 
 `signoff` is the project's sign-off tool, which this project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and fault that is not met or not built yet is listed in `signoff/pending`, which `make test` prints. While these stand, the verdict is SIGNOFF OPEN.
 
-`make test` took 80 s of wall time on 8 cores from a clean clone (the `signoff run` alone about 60 s). `make settings` runs the sweep of Cc/C_B and of the replica's diode share that the design notes tabulate, outside CI.
+`make test` took 89 s of wall time on 8 cores from a clean clone (the `signoff run` alone about 60 s). `make settings` runs the sweep of Cc/C_B and of the replica's diode share that the design notes tabulate, outside CI.
 
 ## Files
 
