@@ -10,7 +10,7 @@ Replica latch with PG low
    The first operating point of the whole regulator sat with VOUT at VBAT and PG near 1.3 V. Once the pass device leaves saturation, its replica slices stop copying I_load/N and carry milliamps. The tracking sinks then crush the folding nodes, which holds B and PG low. Each tracking slice now feeds its port through a PMOS limiter on VBP of about twice its full-load share.
 
 Loop break missed the tracking loops
-   With Tian's probe in the wire from the pass drains to VOUT, the return ratio at 30 mA climbed to +270 degrees of phase while its magnitude fell, which is a right-half-plane pole in T (scratch, helper's amplifier). The loop from PG through the replica, the amplifier's bias and B back to PG never crosses that wire, so the plan's break cannot give a valid margin once the replica tracks the load. Every loop of the regulator passes through PG, so the top level now has an estimated wire from the buffer (PGB) to the pass gates (PG), and the loop bench breaks that wire.
+   With Tian's probe in the wire from the pass drains to VOUT, the return ratio at 30 mA climbed to +270 degrees of phase while its magnitude fell, which is a right-half-plane pole in T (scratch, first amplifier netlist). The loop from PG through the replica, the amplifier's bias and B back to PG never crosses that wire, so a break there cannot give a valid margin once the replica tracks the load. Every loop of the regulator passes through PG, so the top level now has an estimated wire from the buffer (PGB) to the pass gates (PG), and the loop bench breaks that wire.
 
 Cascode pole at node A
    With the amplifier's output cascode at 100/2 um, the margin at 1 mA was 29 to 36 degrees (scratch). Its gate capacitance at A, beside Cc, put the pole of Cc through the cascode near 7 MHz. The cascodes are now 40/1 um. A 100/0.5 um cascode held the margin too, but it cost 2 dB of supply rejection at tt and gained nothing in the load step once the slew boost below was removed.
@@ -31,7 +31,7 @@ Ready signal that followed the mirror
    The first version of that hold followed the mirror detector directly. A 30 mA load step starves the mirror for a moment, so the hold pinned B at VBAT and left the loop dead under load (scratch, function bench at 0 V through both 30 mA points). The ready signal is now a latch, set once by the mirror detector and re-armed only when BIAS_OK falls. A 0.2 pF capacitor from VBAT makes it power up not ready.
 
 Bias detector pull-up
-   The bias helper's first detector used a 10 MOhm res_xhigh_po pull-up, which ngspice models poorly here. It is now 3.3 MOhm of res_high_po against a two-unit sink. BIAS_OK stays below 1 mV from a 0.4 V battery upward while IBIAS is absent, and the bias block draws 7.1 uA with IBIAS present.
+   The first bias detector used a 10 MOhm res_xhigh_po pull-up, which ngspice models poorly here. It is now 3.3 MOhm of res_high_po against a two-unit sink. BIAS_OK stays below 1 mV from a 0.4 V battery upward while IBIAS is absent, and the bias block draws 7.1 uA with IBIAS present.
 
 Testbench
 ---------
@@ -103,14 +103,14 @@ At every setting tried, the undershoot on the 0.1 to 30 mA step is above 1 V, so
 
 Every smallest margin is at 1 mA in the 1.1 V range. A larger Cc/C_B trades margin for undershoot, and a larger diode share trades undershoot for margin, so no setting reaches 100 mV with 45 degrees.
 
-The transient path that the plan names was then built in the buffer and measured in four forms, all at tt (scratch). None is in the committed netlist.
+The transient path that Bouvane regulator architecture (Budgets, Load step) names was then built in the buffer and measured in four forms, all at tt (scratch). None is in the committed netlist.
 
 1. A starved inverter whose gate was coupled to VOUT by 1 pF over 1 MOhm pulled PG down on a fast fall. The slow fall of an unloaded output (0.5 V/us) also tripped it, so it pumped the output up and down at light load (function bench 166 %).
 2. With a 20 ns window (0.2 pF over 100 kOhm) it tripped only above about 1.5 V/us and caught the first droop, but the follower restored PG to B plus its Vsg as soon as the kick ended. Acting on B instead, with a matching lift on fast rises, gave the lowest undershoot seen, 532 mV, but the output then rose to 2.96 V.
 3. Proportional paths, in which the current of a sense capacitor was mirrored five times into B beyond a fixed dead zone, made no difference alone (3266 mV against 3266 mV without them, on the netlist before the amplifier's return was restored). With 1 pF sense capacitors, the fall and rise paths rang against each other through the buffer.
 4. An error-driven slew boost in the amplifier used two 1:2 dead-zone pairs on FB against the soft reference, mirrored twenty times into B. It brought the undershoot to 1135 mV but made a limit cycle at light load (function bench 109 %), as a relay around the two integrators at B and VOUT must.
 
-The undershoot row and the release-peak row therefore stay open, with 1479 to 1785 mV and 2.43 to 2.54 V (sign-off run). The output recovers from the collapse before each settled point of the function bench, which is met at every corner (0.075 % at tt, 0.39 % at ff_hot). The light-load loop is the limit of the plan. A fast path whose gain is high at light load and falls with load would answer it, but a switched C_B cannot be used, because its charge dump undoes the movement of B that the step needs. That change belongs in the plan and its review.
+The undershoot row and the release-peak row therefore stay open, with 1479 to 1785 mV and 2.43 to 2.54 V (sign-off run). The output recovers from the collapse before each settled point of the function bench, which is met at every corner (0.075 % at tt, 0.39 % at ff_hot). The light-load loop is the limit of the architecture. A fast path whose gain is high at light load and falls with load would answer it, but a switched C_B cannot be used, because its charge dump undoes the movement of B that the step needs. That change belongs in the architecture and its review.
 
 Supply rejection
 ----------------

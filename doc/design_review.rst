@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the specification and the locked limits, by hand calculation from the kit's model cards. A second review later added the last two cases. Each row gives the case that failed, its severity, what was changed, and where the case is now run. The figures that these runs print are in the README and in the design notes.
+The architecture (Bouvane regulator architecture) was reviewed before any design work against the specification and the locked limits, by hand calculation from the kit's model cards. A second review later added the last two cases. Each row gives the case that failed, its severity, what was changed, and where the case is now run. The figures that these runs print are in the README and in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ The plan was reviewed before any design work against the specification and the l
      - rows phase_margin and ground_current.
    * - At ff_hot the pass device conducts from a battery near 1 V, before the amplifier has headroom, so VOUT follows the battery at first.
      - minor
-     - The plan no longer claims that the pass device stays off until 2.1 V. The peak of VOUT is held under 1.95 V, the limit of the core's 1.8 V devices.
+     - The architecture no longer claims that the pass device stays off until 2.1 V. The peak of VOUT is held under 1.95 V, the limit of the core's 1.8 V devices.
      - row peak_startup in both ranges, with IBIAS and VREF on time and late; row startup.
    * - A load release from 30 to 0.1 mA in 1 us in the 1.8 V range needs PG to rise quickly, and the output can overshoot past 1.95 V. No row looked at the peak after a load step.
      - serious
@@ -75,5 +75,5 @@ The first cut changed the architecture in the places below. Each was found by si
      - rows startup, peak_startup and held_off.
    * - The light-load loop cannot hold the output through a 0.1 to 30 mA step (undershoot above 1 V at every setting tried).
      - serious
-     - None yet. A fast path whose gain falls with load is needed in the plan.
+     - None yet. A fast path whose gain falls with load is needed in the architecture.
      - row undershoot, open.
