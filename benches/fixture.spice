@@ -20,7 +20,10 @@ cib vbat ibias 1p
 * select through 1 kOhm
 rsel selsrc sel 1k
 
-* the core's 200 pF on chip
+* the core's 200 pF on chip, and its current, which it draws only from a live
+* output; an ideal sink drags VOUT negative before the regulator is up and sends
+* the operating point search to solutions tens of volts below ground
+bload vout 0 i=v(demand)*tanh(max(v(vout), 0)/50m)
 xcout vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=10
 
 * ground pin sensed apart from the load

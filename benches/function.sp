@@ -5,8 +5,6 @@ Bouvane function bench
 * power-up at 1.1 V, load steps, 1.8 V and back
 vbat batsrc 0 pwl(0 0 10u {vdd})
 vsel selsrc 0 pwl(0 0 190u 0 190.01u {vdd} 340u {vdd} 340.01u 0)
-* the core draws its current only once it has a supply
-bload vout 0 i=v(demand)*tanh(max(v(vout), 0)/50m)
 vdemand demand 0 pwl(0 100u 110u 100u 111u 30m 150u 30m 151u 1m 250u 1m 251u 30m 290u 30m 291u 100u)
 
 .control

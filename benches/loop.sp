@@ -1,10 +1,20 @@
 Bouvane loop bench
-.param sel=0 iload=100u late=0
+.param sel=0 iload=100u late=0 segs=-1 boost=0
 .include fixture.spice
+.include guess.spice
 
 vbat batsrc 0 {vdd}
 vsel selsrc 0 {sel*vdd}
-iload vout 0 {iload}
+vdemand demand 0 {iload}
+
+* schedule held inside its hysteresis band, 2 with both segments on, -1 free
+.param holding={segs < 0 ? 0 : 1}
+bhold2 xdut.xcore.xsched.cmp2 0 i={holding}*(v(xdut.xcore.xsched.cmp2) - {vdd*(segs > 1.5)})/10k
+bhold1 xdut.xcore.xsched.cmp1 0 i={holding}*(v(xdut.xcore.xsched.cmp1) - {vdd*(segs > 0.5)})/10k
+
+* slope boost held on, its hold and switch timers pulled to VBAT
+bboosthold xdut.xcore.xslew.hold 0 i={boost}*(v(xdut.xcore.xslew.hold) - {vdd})/100k
+bboostheld xdut.xcore.xslew.held 0 i={boost}*(v(xdut.xcore.xslew.held) - {vdd})/100k
 
 * Tian's probe replaces the wire from the buffer to the pass gates, which every
 * loop crosses; the replica's tracking loops never reach the pass drains
@@ -17,6 +27,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alter @r.xdut.rpg[resistance] = 1e12
+op
+let segments = (v(xdut.xcore.xsched.cmp1) gt 1.5) + (v(xdut.xcore.xsched.cmp2) gt 1.5)
+echo "segments_on = $&segments"
+let boost_tail = v(xdut.xcore.xslew.on) gt 1.5
+echo "boost_on = $&boost_tail"
+let vo_op = v(vout)
+let b_op = v(xdut.xcore.b)
+let pg_op = v(xdut.pg)
+echo "vout_op = $&vo_op"
+echo "b_op = $&b_op"
+echo "pg_op = $&pg_op"
 ac dec 40 0.1 10g
 let vx1 = v(xp)
 let vy1 = v(xdut.pgb)

@@ -19,11 +19,11 @@ itrk vbat trk {trk}
 
 * the ready latch has powered up; this dc loop drives FB far negative while
 * B is held, which the regulator itself never does
-.nodeset v(xea.ready)={vdd}
+.nodeset v(ready)={vdd}
 
 * dc loop that parks B at 1.5 V, leaving an error of offset/(1 + gain)
 efb fb 0 vol='v(vref) - (v(b) - 1.5)'
-xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok ldo_ea
+xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok fold_fb ready ldo_ea
 
 .control
 set num_threads=1

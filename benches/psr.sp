@@ -1,10 +1,11 @@
 Bouvane supply rejection bench
 .param sel=0 iload=30m late=0
 .include fixture.spice
+.include guess.spice
 
 vbat batsrc 0 dc {vdd} ac 1
 vsel selsrc 0 {sel*vdd}
-iload vout 0 {iload}
+vdemand demand 0 {iload}
 
 .control
 set num_threads=1

@@ -1,10 +1,11 @@
 Bouvane ground current bench
 .param sel=0 iload=100u late=0
 .include fixture.spice
+.include guess.spice
 
 vbat batsrc 0 {vdd}
 vsel selsrc 0 {sel*vdd}
-iload vout 0 {iload}
+vdemand demand 0 {iload}
 
 .control
 set num_threads=1

@@ -1,11 +1,12 @@
 Bouvane range change bench
 .param sel=0 iload=1m late=0 down=0
 .include fixture.spice
+.include guess.spice
 
 vbat batsrc 0 {vdd}
 * 1.1 to 1.8 V at 20 us, or back with down=1
 vsel selsrc 0 pwl(0 {down*vdd} 20u {down*vdd} 20.01u {(1-down)*vdd})
-iload vout 0 {iload}
+vdemand demand 0 {iload}
 
 .control
 set num_threads=1

@@ -5,8 +5,7 @@ Bouvane start-up bench
 * 10 us battery ramp
 vbat batsrc 0 pwl(0 0 10u {vdd})
 vsel selsrc 0 pwl(0 0 10u {sel*vdd})
-* the core draws its current only once it has a supply
-bload vout 0 i={iload}*tanh(max(v(vout), 0)/50m)
+vdemand demand 0 {iload}
 
 .control
 set num_threads=1

@@ -1,27 +1,39 @@
 Bouvane load step bench
-.param sel=0 iload=100u late=0
+.param sel=0 iload=100u late=0 iend=30m
 .include fixture.spice
+.include guess.spice
 
 vbat batsrc 0 {vdd}
 vsel selsrc 0 {sel*vdd}
-* 0.1 to 30 mA with a 1 us edge
-iload vout 0 pwl(0 100u 5u 100u 6u 30m)
+* 0.1 mA to iend with a 1 us edge
+vdemand demand 0 pwl(0 100u 5u 100u 6u {iend})
+vnominal nominal 0 {1.1+0.7*sel}
 
 .control
 set num_threads=1
-save v(vout)
-tran 1n 30u
+save v(vout) v(nominal)
+tran 1n 40u
+meas tran nominal find v(nominal) at=1u
 meas tran before find v(vout) at=5u
-meas tran lowest min v(vout) from=5u to=30u
-meas tran tlowest min_at v(vout) from=5u to=30u
-meas tran final avg v(vout) from=28u to=30u
+meas tran lowest min v(vout) from=5u to=40u
+meas tran tlowest min_at v(vout) from=5u to=40u
+meas tran final avg v(vout) from=38u to=40u
+meas tran highest max v(vout) from=5u to=40u
 let undershoot = (before - lowest) * 1000
 echo "undershoot_mv = $&undershoot"
 
-* overshoot after the dip, as a share of the dip
+* overshoot after the dip, against nominal and as a share of the dip
 let start = tlowest
-meas tran rebound max v(vout) from=$&start to=30u
+meas tran rebound max v(vout) from=$&start to=40u
+let overshoot = (rebound - nominal) * 1000
 let ring = (rebound - final) / (before - lowest) * 100
+echo "overshoot_mv = $&overshoot"
 echo "ring_pct = $&ring"
+echo "peak_v = $&highest"
+
+* late window, load settled
+meas tran late pp v(vout) from=35u to=40u
+let late_mv = late * 1000
+echo "late_pp_mv = $&late_mv"
 .endc
 .end

@@ -4,11 +4,13 @@
 
 .subckt ldo VBAT VSS VOUT VREF IBIAS SEL
 xbias VBAT VSS IBIAS VBP VBN VCP VCN BIAS_OK ldo_bias
-xcore VBAT VSS VREF FB VOUT PGB TAIL TRK VBP VBN VCP VCN BIAS_OK ldo_core
+xcore VBAT VSS VREF FB VOUT PGB TAIL TRK VBP VBN VCP VCN BIAS_OK SNS IPASS SEL ldo_core
 xdiv VOUT FB SEL VBAT VSS ldo_divider
 
-* pass device, 7 mm at 0.5 um spends headroom on overdrive rather than width
-xpass DRN PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=70 ad=29 as=29 pd=200.6 ps=200.6
+* pass device, 14 mm at 0.5 um
+* the width buys back about 90 mV of gate drive at ss_cold and 30 mA, which B
+* needs to keep the amplifier's output cascode saturated at a 2.8 V battery
+xpass DRN PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=140 ad=29 as=29 pd=200.6 ps=200.6
 
 * load-tracking replica slices, same gate and source as the pass device
 * the tracking slices see PG through a 2 us low-pass, so that their currents,
@@ -16,12 +18,20 @@ xpass DRN PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=70 ad=29 as=29
 * and never race each other through a step
 xrpgf PG PGF VSS sky130_fd_pr__res_high_po w=0.35 l=1100
 xcpgf VBAT PGF sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* 1:100 diode share at PG (300 uA at 30 mA)
+* 1:200 diode share at PG (150 uA at 30 mA)
+* halved from 1:100, so the follower carries less at full load and B sits higher
 xrpg PG PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
 * 1:6000 into the amplifier's tail (5 uA at 30 mA)
-xrtail tail_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1.17 l=0.5 ad=0.34 as=0.34 pd=2.92 ps=2.92
+xrtail tail_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=0.5 ad=0.68 as=0.68 pd=5.26 ps=5.26
 * 1:1000 into the folding sinks' mirror (30 uA at 30 mA)
-xrtrk trk_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6
+xrtrk trk_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
+
+* 1:500 unfiltered into the compensation schedule
+xrsns SNS PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+
+* 1:5000 unfiltered into the slope detector's boost scale
+* at 1:1000 the boost held on left 29 to 46 degrees at 1 and 30 mA
+xripass IPASS PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * limiters on VBP
 * a replica leaves its 1:N ratio once the pass device drops out, and an

@@ -1,7 +1,9 @@
 .subckt ldo_buf VBAT VSS B PG VBP BIAS_OK
 * follower, body on its own source in its own n-well
-* 400 um keeps it near weak inversion at ss_cold so that B stays above the amplifier floor
-xfol VSS B PG PG sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=4 ad=29 as=29 pd=200.6 ps=200.6
+* 800 um holds it near weak inversion at its full-load 190 uA (40 uA plus the
+* diode share) at ss_cold. a wider follower lifts B further, but its larger gate
+* at B costs supply rejection (1600 um gave 30.0 dB at ff_hot).
+xfol VSS B PG PG sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=8 ad=29 as=29 pd=200.6 ps=200.6
 
 * pull-up, 40 units of the VBP contract (40 uA)
 xpu PG VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6

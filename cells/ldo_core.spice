@@ -1,14 +1,22 @@
 .include ldo_ea.spice
 .include ldo_buf.spice
+.include ldo_sched.spice
+.include ldo_slew.spice
 
-.subckt ldo_core VBAT VSS VREF FB VOUT PG TAIL TRK VBP VBN VCP VCN BIAS_OK
-xea VBAT VSS VREF FB B A TAIL TRK VBP VBN VCP VCN BIAS_OK ldo_ea
+.subckt ldo_core VBAT VSS VREF FB VOUT PG TAIL TRK VBP VBN VCP VCN BIAS_OK SNS IPASS SEL
+xea VBAT VSS VREF FB B A TAIL TRK VBP VBN VCP VCN BIAS_OK fold_fb ready ldo_ea
 xbuf VBAT VSS B PG VBP BIAS_OK ldo_buf
+xsched VBAT VSS SNS VBP VBN A seg1 seg2 ldo_sched
+xslew VBAT VSS VOUT SEL BIAS_OK ready IPASS VBP VBN TAIL fold_fb A ldo_slew
 
-* compensation, VOUT into the output-side cascode source (0.5 pF)
+* compensation, VOUT into the output-side cascode source
+* 0.5 pF fixed, with 0.3 and 0.38 pF segments on A at light load
 xcc VOUT A sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcc1 VOUT seg1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcc2 VOUT seg2 sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 * C_B to VBAT so that B follows the battery
-* 1.5 pF (Cc/C_B = 0.33) holds 51 degrees from 1 to 30 mA at every corner
+* 1.5 pF; at 0.5 pF the tracking currents race B through a 30 mA step and the
+* output rails
 xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * estimated wire loads

@@ -1,4 +1,4 @@
-.subckt ldo_ea VBAT VSS VREF FB B A TAIL TRK VBP VBN VCP VCN BIAS_OK
+.subckt ldo_ea VBAT VSS VREF FB B A TAIL TRK VBP VBN VCP VCN BIAS_OK FOLD_FB READY
 
 * soft start, 5 us on the reference
 * the sink bias and the mirror stacks charge tens of pF from about 1 uA and settle
@@ -19,19 +19,19 @@ xmirsink mirror_ok VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=
 * mirror_ok would then pin B at VBAT and leave the loop dead under load
 xwakeset waking mirror_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwakeup waking VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwakekeep waking ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwakekeep waking READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrearm waking BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * waking follows the battery ramp, so the latch powers up not ready
 xcwake VBAT waking sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xreadyp ready waking VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreadyn ready waking VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdwake B ready VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadyp READY waking VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreadyn READY waking VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdwake B READY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fixed tail, a tenth of the vbp unit (0.1 uA)
 xtail TAIL VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 200 um2 each for offset, weak inversion up to 3 uA
-xinfb fold_fb FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xinfb FOLD_FB FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 xinref A vref_soft TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 
 * sink bias, 1.3 uA into a long diode
@@ -47,7 +47,7 @@ xnbdiode5 sink_bias_4 sink_bias sink_bias_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2
 xnbdiode6 sink_bias_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * folding sinks, about 1 uA, 2400 um2 each
-xsinkfb1 fold_fb sink_bias sink_fb_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsinkfb1 FOLD_FB sink_bias sink_fb_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsinkfb2 sink_fb_1 sink_bias sink_fb_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsinkfb3 sink_fb_2 sink_bias sink_fb_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsinkfb4 sink_fb_3 sink_bias sink_fb_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -69,7 +69,7 @@ xsinkout6 sink_out_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad
 * 2.9 V; 100 kOhm cost 4 dB of supply rejection at 50 kHz
 xrtrkslow TRK trk_slow VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xtrkdiode TRK TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
-xtrkfb fold_fb trk_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xtrkfb FOLD_FB trk_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 xtrkout A trk_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 
 * load tracking return from vbat, 0.85 of trk
@@ -83,10 +83,37 @@ xtpfb trkp_fb trk_p VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=7.5 nf=2 ad=5
 xtpout trkp_out trk_p VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=7.5 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 
 * nmos cascodes, moderate inversion at full load
-* 40/1 rather than wider, because their gate capacitance at A sets the pole of Cc
-* through the cascode, which limits the margin from 1 to 10 mA
-xcasnfb mirror VCN fold_fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcasnout B VCN A VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcasnfb mirror VCN FOLD_FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 10/1 on the output side, because the booster supplies the gm there and a
+* smaller gate keeps the booster's own loop fast
+xcasnout B cas_gate A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output cascode booster, 2 uA
+* holds A at a_ref, which raises the pole of Cc at A several times over at
+* light load without adding current through the branch
+xbsttail bst_tail VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbsta cas_gate A bst_tail VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbstref bst_ref a_ref bst_tail VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbstdiode bst_ref bst_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbstmirror cas_gate bst_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 77 kOhm in series with 2 pF on the booster output
+* a bare integrator there rang with Cc near 12 MHz (Q about 3) and collapsed the
+* margin above 0.4 mA; the resistor makes the booster proportional, gain about 2,
+* above 1 MHz, which damps the pair
+xbstr cas_gate bst_zero VSS sky130_fd_pr__res_high_po w=0.35 l=84
+xbstz bst_zero VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* a_ref, a quarter-scale copy of the fb-side fold node
+* its sinks follow the folding sink and the tracking sink, so that A and FOLD_FB
+* sit at the same voltage from 0.1 to 30 mA; a fixed 1 uA copy left A 60 mV
+* above FOLD_FB at full load and moved the offset by 5 mV
+xarefsrc VBAT VCN a_ref VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xarefsink1 a_ref sink_bias aref_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xarefsink2 aref_1 sink_bias aref_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xarefsink3 aref_2 sink_bias aref_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xarefsink4 aref_3 sink_bias aref_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xarefsink5 aref_4 sink_bias aref_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xarefsink6 aref_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xareftrk a_ref trk_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * pmos cascodes, bodies on their own sources
 * each sits in its own n-well. the lower threshold leaves the mirror about 0.5 V.
@@ -113,12 +140,15 @@ xholdmirror mirror BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.2
 * estimated wire loads
 cw_b B VSS 15f
 cw_a A VSS 15f
-cw_fold_fb fold_fb VSS 10f
+cw_cas_gate cas_gate VSS 3f
+cw_bst_ref bst_ref VSS 2f
+cw_a_ref a_ref VSS 5f
+cw_fold_fb FOLD_FB VSS 10f
 cw_mirror mirror VSS 20f
 cw_tail TAIL VSS 5f
 cw_waking waking VSS 3f
 cw_mirror_ok mirror_ok VSS 3f
-cw_ready ready VSS 3f
+cw_ready READY VSS 3f
 cw_trk TRK VSS 20f
 cw_trk_slow trk_slow VSS 20f
 cw_trk_p trk_p VSS 15f

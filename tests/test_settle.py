@@ -48,6 +48,30 @@ def test_peak_picks_highest_in_both_orders():
     assert settle.peak(time, [1.1, 1.5, 1.2, 1.9, 1.0], start=0.9) == 1.0
 
 
+def test_late_swing_known_answer():
+    time = np.linspace(0, 100e-6, 10001)
+    volts = 1.1 + 0.004 * np.sin(2 * np.pi * time / 1e-6)
+    volts = np.where(time < 50e-6, volts + 0.3 * np.exp(-time / 5e-6), volts)
+    assert settle.late_swing(time, volts, 5e-6) == pytest.approx(0.008, rel=0.01)
+    # reversed, the decay lands in the window: 0.3 (1 - 1/e) plus the sine
+    assert settle.late_swing(time, volts[::-1], 5e-6) == pytest.approx(0.3 * (1 - np.exp(-1)), abs=0.01)
+
+
+def test_late_swing_needs_a_long_enough_record():
+    time = np.linspace(0, 4e-6, 101)
+    with pytest.raises(settle.NoFigure):
+        settle.late_swing(time, np.ones_like(time), 5e-6)
+
+
+def test_main_prints_late_swing(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 4001)
+    path = tmp_path / "vout.dat"
+    write_wave(path, time, 1.8 + 0.002 * np.sin(2 * np.pi * time / 2e-6))
+    assert settle.main(["--file", str(path), "--edge", "0", "--band", "0.01", "--late", "5e-6"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("late_pp_mv = ")[1].split()[0]) == pytest.approx(4.0, rel=0.02)
+
+
 def write_wave(path, time, volts):
     with open(path, "w") as handle:
         handle.write(" time v(vout)\n")

@@ -60,6 +60,18 @@ def peak(time, volts, start=None):
     return float(np.max(chosen))
 
 
+def late_swing(time, volts, window):
+    """Peak-to-peak output over the last window of the record."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if window <= 0 or time[-1] - time[0] < window:
+        raise NoFigure(f"the record is shorter than the late window of {window:g} s")
+    chosen = volts[time >= time[-1] - window]
+    if chosen.size < 2:
+        raise NoFigure("too few samples in the late window")
+    return float(np.max(chosen) - np.min(chosen))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "vout.dat"))
@@ -68,6 +80,7 @@ def main(argv=None):
     parser.add_argument("--nominal", type=float, help="target in volts, else the final value")
     parser.add_argument("--nominal-by-sel", nargs=2, type=float, metavar=("LOW", "HIGH"),
                         help="nominal for SEL low and high, SEL read from SIGNOFF_SEL")
+    parser.add_argument("--late", type=float, help="late window in seconds, for the peak-to-peak")
     args = parser.parse_args(argv)
     nominal = args.nominal
     try:
@@ -83,11 +96,14 @@ def main(argv=None):
         time, volts = read_wave(args.file)
         settle = settling_time(time, volts, args.edge, args.band, nominal)
         highest = peak(time, volts)
+        swing = late_swing(time, volts, args.late) if args.late is not None else None
     except NoFigure as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
     print(f"settle_us = {settle * 1e6:.3f}")
     print(f"peak_v = {highest:.4f}")
+    if swing is not None:
+        print(f"late_pp_mv = {swing * 1e3:.4f}")
     return 0
 
 
