@@ -1,24 +1,6 @@
 Bouvane slew boost bench
 .param ipass=0.2u
-.include ../cells/ldo_bias.spice
-.include ../cells/ldo_slew.spice
-
-vbat vbat 0 {vdd}
-vsupply vbat slewbat 0
-
-* bias block from 2 uA with 10 MOhm and 1 pF across the source
-ibias vbat ibias 2u
-rib vbat ibias 10meg
-cib vbat ibias 1p
-xbias vbat 0 ibias vbp vbn vcp vcn bias_ok ldo_bias
-
-* pass replica share, I_load/5000
-iipass vbat ipass {ipass}
-
-* amplifier nodes held at their operating levels
-vtail tail 0 1.6
-vfold bfb 0 0.35
-vside bout 0 0.35
+.include slewfixture.spice
 
 * ready low from 107 to 113 us
 vready ready 0 pwl(0 {vdd} 107u {vdd} 107.01u 0 113u 0 113.01u {vdd})
@@ -43,10 +25,6 @@ vramp ramp ring pwl(
 + )
 * ringing at 2 MHz from 70 us, 4 V/us peak slope, 2.5 us decay
 vring ring 0 sin(0 0.32 2Meg 70u 4e5)
-rdrive ramp vout 1
-xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=10
-
-xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout ldo_slew
 
 .control
 set num_threads=1

@@ -30,11 +30,27 @@ def test_patch_that_matches_nothing_fails(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "ldo_core.spice").write_text("xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n")
     with pytest.raises(settings.SettingError):
-        settings.patch(str(tmp_path), [settings.cb(31.5)])
+        settings.patch(str(tmp_path), [settings.mim("ldo_core.spice", "xcb", "VBAT B", 27.2, 15.6)])
+
+
+def test_patch_that_matches_twice_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    line = "xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2\n"
+    (tmp_path / "cells" / "ldo_core.spice").write_text(line + line)
+    with pytest.raises(settings.SettingError):
+        settings.patch(str(tmp_path), [settings.mim("ldo_core.spice", "xcb", "VBAT B", 27.2, 15.6)])
 
 
 def test_patch_replaces_the_named_device(tmp_path):
     (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "ldo_core.spice").write_text(settings.CB + "\n")
-    settings.patch(str(tmp_path), [settings.cb(31.5)])
-    assert "w=31.5 l=31.5" in (tmp_path / "cells" / "ldo_core.spice").read_text()
+    (tmp_path / "cells" / "ldo_core.spice").write_text("xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2\n")
+    settings.patch(str(tmp_path), [settings.mim("ldo_core.spice", "xcb", "VBAT B", 27.2, 15.6)])
+    assert "w=15.6 l=15.6" in (tmp_path / "cells" / "ldo_core.spice").read_text()
+
+
+def test_every_setting_matches_the_committed_cells(tmp_path):
+    import shutil
+    for name, (_, _, changes) in settings.SETTINGS.items():
+        folder = tmp_path / name
+        shutil.copytree(settings.ROOT + "/cells", folder / "cells")
+        settings.patch(str(folder), changes)

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Undershoot, release peak and smallest phase margin at tt against design settings.
+"""Load-step figures and the smallest phase margin at tt against design settings.
 
 Each setting is a list of text substitutions on the cells. The cells and
 benches are copied for each setting, patched, and the project's step, release
-and loop decks run in ngspice at tt with the kit header of gmid.py. The
-figures are the ones the decks print; the margin comes from loopmargin.py. A
-substitution that matches nothing, a deck that fails, or a figure that is not
-printed is an error, so a stale setting cannot report the unpatched design.
+and loop decks run in ngspice at tt with the kit header of gmid.py and the
+ngspice start-up lines that the sign-off configuration uses. The figures are
+the ones the decks print; the margin comes from loopmargin.py. A substitution
+that matches nothing, a deck that fails, or a figure that is not printed is an
+error, so a stale setting cannot report the unpatched design.
 """
 
 import argparse
@@ -22,26 +23,81 @@ import loopmargin
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 3.0
-LOADS = ["100u", "1m", "10m", "30m"]
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 100n 150u 0\n"
 
-CB = "xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2"
-PGDIODE = "xrpg PG PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=70 "
-
-
-def cb(width):
-    return ("ldo_core.spice", CB, f"xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w={width} l={width}")
-
-
-def pg_diode(width):
-    return ("ldo.spice", PGDIODE, f"xrpg PG PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w={width} ")
+# loop points in the 1.1 V range: free, then held in the larger state just
+# below each switch point, then with the slope boost held on
+LOOP_POINTS = [
+    {"iload": "100u"}, {"iload": "1m"}, {"iload": "10m"}, {"iload": "30m"},
+    {"iload": "140u", "segs": "2"}, {"iload": "280u", "segs": "1"},
+]
+BOOST_POINTS = [{"iload": "1m", "boost": "1"}, {"iload": "30m", "boost": "1"}]
 
 
-# Cc is 0.5 pF; C_B of 2, 1.5 and 1 pF gives Cc/C_B of 0.25, 0.33 and 0.5
-SETTINGS = {}
-for ratio, width in (("0.25", 31.5), ("0.33", 27.2), ("0.5", 22.2)):
-    for share, diode in (("1:200", 35), ("1:100", 70), ("1:50", 140)):
-        name = f"cc_cb_{ratio}_pg_{share.replace(':', 'to')}"
-        SETTINGS[name] = (ratio, share, [cb(width), pg_diode(diode)])
+def mim(cell, name, nets, old, new):
+    line = f"{name} {nets} sky130_fd_pr__cap_mim_m3_1 w={{}} l={{}}"
+    return (cell, line.format(old, old), line.format(new, new))
+
+
+def slice_width(name, net, old, new):
+    def line(width):
+        area = round(0.29 * width, 3)
+        edge = round(2 * width + 0.58, 2)
+        return (f"{name} {net} PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w={width} l=0.5 "
+                f"ad={area} as={area} pd={edge} ps={edge}")
+    return ("ldo.spice", line(old), line(new))
+
+
+# route B, the Ahuja path's gain scheduled by the pass current
+SEGMENTS_NONE = [mim("ldo_core.spice", "xcc1", "VOUT seg1", 12.1, 1),
+                 mim("ldo_core.spice", "xcc2", "VOUT seg2", 13.6, 1)]
+SEGMENTS_LARGE = [mim("ldo_core.spice", "xcc1", "VOUT seg1", 12.1, 13.6),
+                  mim("ldo_core.spice", "xcc2", "VOUT seg2", 13.6, 17)]
+BOOSTER_OFF = [("ldo_ea.spice", "xcasnout B cas_gate A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+                "xcasnout B VCN A VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58")]
+HYSTERESIS = "sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def hysteresis(length):
+    return [("ldo_sched.spice", f"xhys{k} hys{k} VBP VBAT VBAT {HYSTERESIS}",
+             f"xhys{k} hys{k} VBP VBAT VBAT {HYSTERESIS.replace('l=10', f'l={length}')}")
+            for k in (1, 2)]
+
+
+# route A, the slope detector's boost
+def hold(width):
+    return [mim("ldo_slew.spice", "xhold_cap", "hold VSS", 15.7, width)]
+
+
+def sense(width):
+    return [mim("ldo_slew.spice", "xsense", "VOUT sense", 20.4, width)]
+
+
+def tracking(length):
+    return [("ldo.spice", "xrpgf PG PGF VSS sky130_fd_pr__res_high_po w=0.35 l=1100",
+             f"xrpgf PG PGF VSS sky130_fd_pr__res_high_po w=0.35 l={length}")]
+
+
+SETTINGS = {
+    "b_committed": ("B", "Cc 1.18/0.8/0.5 pF, C_B 1.5 pF, points 0.15 and 0.3 mA, booster on", []),
+    "b_no_segments": ("B", "Cc 0.5 pF fixed", SEGMENTS_NONE),
+    "b_large_segments": ("B", "Cc 1.48/0.88/0.5 pF", SEGMENTS_LARGE),
+    "b_cb_1p0": ("B", "C_B 1.0 pF", [mim("ldo_core.spice", "xcb", "VBAT B", 27.2, 22.5)]),
+    "b_cb_0p5": ("B", "C_B 0.5 pF", [mim("ldo_core.spice", "xcb", "VBAT B", 27.2, 15.6)]),
+    "b_points_half": ("B", "switch points 0.075 and 0.15 mA", [slice_width("xrsns", "SNS", 28, 56)]),
+    "b_points_double": ("B", "switch points 0.3 and 0.6 mA", [slice_width("xrsns", "SNS", 28, 14)]),
+    "b_hysteresis_wide": ("B", "hysteresis about 40 %", hysteresis(4)),
+    "b_booster_off": ("B", "output cascode 40/1 on VCN, no booster", BOOSTER_OFF),
+    "a_boost_off": ("A", "no boost (IPASS slice 1:33000)", [slice_width("xripass", "IPASS", 2.8, 0.42)]),
+    "a_boost_1to3000": ("A", "boost scale 1:3000", [slice_width("xripass", "IPASS", 2.8, 4.7)]),
+    "a_boost_1to1000": ("A", "boost scale 1:1000", [slice_width("xripass", "IPASS", 2.8, 14)]),
+    "a_hold_short": ("A", "hold about 0.5 us", hold(11)),
+    "a_hold_long": ("A", "hold about 2 us", hold(22.2)),
+    "a_cs_small": ("A", "Cs 0.6 pF, threshold near 1.6 V/us", sense(17)),
+    "a_cs_large": ("A", "Cs 1.2 pF, threshold near 0.8 V/us", sense(24)),
+    "a_tracking_fast": ("A", "replica low-pass 1 us", tracking(550)),
+    "a_tracking_slow": ("A", "replica low-pass 4 us", tracking(2200)),
+}
 
 
 class SettingError(RuntimeError):
@@ -53,8 +109,8 @@ def patch(folder, changes):
         path = os.path.join(folder, "cells", filename)
         with open(path) as handle:
             text = handle.read()
-        if old not in text:
-            raise SettingError(f"{filename}: '{old}' not found")
+        if text.count(old) != 1:
+            raise SettingError(f"{filename}: '{old}' found {text.count(old)} times, not once")
         with open(path, "w") as handle:
             handle.write(text.replace(old, new))
 
@@ -79,22 +135,40 @@ def run_deck(folder, bench, params, tag):
     for line in lines[1:]:
         if line.startswith(".param sel="):
             values = dict(item.split("=") for item in line.split()[1:])
+            unknown = set(params) - set(values)
+            if unknown:
+                raise SettingError(f"{bench} has no parameter {sorted(unknown)}")
             values.update(params)
             line = ".param " + " ".join(f"{key}={value}" for key, value in values.items())
+        elif line.startswith(".include ") and not line.startswith(".include ../"):
+            line = ".include ../" + line.split()[1]
         body.append(line)
     workdir = os.path.join(benches, tag)
     os.makedirs(workdir, exist_ok=True)
-    deck = os.path.join(workdir, "run.sp")
-    with open(deck, "w") as handle:
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(workdir, "run.sp"), "w") as handle:
         handle.write(f"{lines[0]} ({tag})\n{gmid.kit_header('tt')}\n.options reltol=1e-4\n.temp 27\n.param vdd={VDD}\n")
-        handle.write("\n".join(body).replace(".include fixture.spice", ".include ../fixture.spice") + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True)
+        handle.write("\n".join(body) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True,
+                            env={**os.environ, "SPICE_USERINIT_DIR": workdir})
     log = result.stdout + result.stderr
     with open(os.path.join(workdir, "run.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, flags=re.M):
         raise SettingError(f"{tag}: ngspice failed, see {workdir}/run.log")
     return log, workdir
+
+
+def smallest_margin(folder, points, prefix):
+    margins = []
+    for point in points:
+        tag = prefix + "_".join(f"{key}{value}" for key, value in point.items())
+        _, workdir = run_deck(folder, "loop", {"sel": "0", **point}, tag)
+        freq, vx, vy, current = loopmargin.read_probe(os.path.join(workdir, "loop.dat"))
+        margin = loopmargin.phase_margin(freq, loopmargin.return_ratio(vx, vy, current))[1]
+        margins.append((margin, " ".join(f"{key}={value}" for key, value in point.items())))
+    return min(margins)
 
 
 def run_setting(name, changes, out):
@@ -104,18 +178,24 @@ def run_setting(name, changes, out):
     for part in ("cells", "benches"):
         shutil.copytree(os.path.join(ROOT, part), os.path.join(folder, part))
     patch(folder, changes)
+    figures = {}
     log, _ = run_deck(folder, "step", {"sel": "0"}, "step")
-    undershoot = printed(log, "undershoot_mv")
+    for figure in ("undershoot_mv", "overshoot_mv", "late_pp_mv"):
+        figures[figure] = printed(log, figure)
     log, _ = run_deck(folder, "release", {"sel": "1"}, "release")
-    peak = printed(log, "peak_v")
-    margins = []
-    for sel in ("0", "1"):
-        for load in LOADS:
-            _, workdir = run_deck(folder, "loop", {"sel": sel, "iload": load}, f"loop_{sel}_{load}")
-            freq, vx, vy, current = loopmargin.read_probe(os.path.join(workdir, "loop.dat"))
-            margin = loopmargin.phase_margin(freq, loopmargin.return_ratio(vx, vy, current))[1]
-            margins.append((margin, f"sel={sel} iload={load}"))
-    return undershoot, peak, min(margins)
+    figures["release_peak_v"] = printed(log, "peak_v")
+    figures["release_dip_mv"] = printed(log, "dip_mv")
+    figures["margin"] = smallest_margin(folder, LOOP_POINTS, "loop_")
+    figures["boosted"] = smallest_margin(folder, BOOST_POINTS, "boost_")
+    return figures
+
+
+def row(route, what, figures):
+    margin, where = figures["margin"]
+    boosted, boosted_where = figures["boosted"]
+    return (f"| {route} | {what} | {figures['undershoot_mv']:.0f} | {figures['overshoot_mv']:.0f} | "
+            f"{figures['release_peak_v']:.3f} | {figures['release_dip_mv']:.0f} | {figures['late_pp_mv']:.2f} | "
+            f"{margin:.1f} ({where}) | {boosted:.1f} ({boosted_where}) |")
 
 
 def main(argv=None):
@@ -125,15 +205,19 @@ def main(argv=None):
     parser.add_argument("-j", type=int, default=2, help="settings run at once, one ngspice each")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
-    rows = ["| Cc/C_B | PG diode share | undershoot (mV) | release peak (V) | smallest margin (deg) | where |",
-            "|---|---|---|---|---|---|"]
+    rows = ["| route | setting | undershoot (mV) | overshoot after the dip (mV) | release peak, 1.8 V (V) | "
+            "release dip, 1.8 V (mV) | late peak-to-peak (mV) | smallest margin (deg) | smallest margin, boost held on (deg) |",
+            "|---|---|---|---|---|---|---|---|---|"]
     names = args.only or list(SETTINGS)
+    unknown = [name for name in names if name not in SETTINGS]
+    if unknown:
+        parser.error(f"unknown settings {unknown}")
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.j)) as pool:
         results = pool.map(run_setting, names, [SETTINGS[name][2] for name in names],
                            [args.out] * len(names))
-        for name, (undershoot, peak, (margin, where)) in zip(names, results):
-            ratio, share, _ = SETTINGS[name]
-            rows.append(f"| {ratio} | {share} | {undershoot:.0f} | {peak:.3f} | {margin:.1f} | {where} |")
+        for name, figures in zip(names, results):
+            route, what, _ = SETTINGS[name]
+            rows.append(row(route, what, figures))
             print(rows[-1], flush=True)
     table = os.path.join(args.out, "table.md")
     with open(table, "w") as handle:
