@@ -1,9 +1,10 @@
 VENV := build/venv
 PY := $(VENV)/bin/python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim tables unit signoff test pending settings clean
+.PHONY: all sim tables unit signoff test pending settings crossings clean
 
 all: sim
 
@@ -35,9 +36,14 @@ signoff: tables pending
 
 test: tables unit signoff
 
-# undershoot and margin against Cc/C_B and the replica ratio, outside CI
+# load-step figures and margins against the settings of both routes, outside CI
 settings: $(PY)
-	$(PY) tools/settings.py --out build/settings
+	$(PY) tools/settings.py --out build/settings -j $(JOBS)
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes
+# its table into doc/design_notes.rst
+crossings: $(PY)
+	$(PY) tools/crossings.py -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (Bouvane regulator architecture) was reviewed before any design work against the specification and the locked limits, by hand calculation from the kit's model cards. A second review later added the last two cases. Each row gives the case that failed, its severity, what was changed, and where the case is now run. The figures that these runs print are in the README and in the design notes.
+The architecture (Bouvane regulator architecture) was reviewed before any design work against the specification and the locked limits, by hand calculation from the kit's model cards. A review of the first cut added the last two cases of the first table. Two later rounds reviewed the revised load-step plan and are in their own tables below. Each row gives the case that failed, its severity, what was changed, and where the case is now run. The figures that these runs print are in the README and in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -44,10 +44,64 @@ The architecture (Bouvane regulator architecture) was reviewed before any design
      - ldo_bias gives BIAS_OK, low while no bias current flows. PMOS switches on BIAS_OK pull B and PG to VBAT until the bias arrives.
      - rows held_off and peak_startup with IBIAS 20 us late and with VREF 20 us late.
 
+Second and third rounds
+-----------------------
+
+The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43 to 2.54 V and the supply rejection at ss_cold at 21.7 dB. The revised plan was read twice more by hand calculation, the second time with a behavioural model of the step and what-ifs on the first cut's transistors. The plan changed as stated below, and these are the cases as the design now answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A path that injects only the current of a slope detector above its threshold throws away 1 to 2 pC over a 1 us edge, and goes idle once the loop slows the fall of VOUT.
+     - serious
+     - Nothing is injected into B or PG. The slope detector (ldo_slew) raises the amplifier's tail and both folding branches for about 1 us instead, so that the amplifier, steered by the error, moves B through the whole edge.
+     - rows undershoot and step_overshoot (step bench, steps to 1, 10 and 30 mA); rows slew_quiet and slew_fires.
+   * - Above its threshold a slope-triggered injection is a linear path of gain 4 to 8 whose two halves set each other off, and its charge follows the slope rather than what the pass device needs.
+     - serious
+     - Ruled out. Route A boosts the amplifier; route B schedules Cc linearly with the pass current.
+     - rows late_step, late_release, late_range and late_boost (late peak-to-peak under 10 mV); row step_overshoot; range bench at 30 mA in both directions.
+   * - The detector's response was counted from the wrong instant. From the start of a 30 mA/us edge the threshold alone takes 6.7 to 13.3 ns, and its lag comes on top.
+     - serious
+     - The timing is counted from the start of the edge, with a window of 1.0 to 1.3 V/us. The detector built reaches half its boost 28 to 55 ns after the edge, so the row is open.
+     - row slew_timing (slew bench), open and listed.
+   * - Cc/C_B of 0.5 and a light-load tail of 1 to 5 uA both cost the light-load and 1 mA margin.
+     - serious
+     - Cc rises at light load only through its schedule, and the tail rises only during a boost. The loop is held at 45 degrees with the boost forced on.
+     - rows phase_margin, phase_margin_schedule_low, phase_margin_schedule_high and phase_margin_boost.
+   * - After a release the pass device is shut hard and VOUT falls at the unloaded rate below any threshold, so it dips below nominal.
+     - serious
+     - Measured, and not answered: the dip reaches the whole output (1.1 to 1.56 V below nominal) because B slews back at the light-load tail current. The release bench prints the minimum after the peak.
+     - row release_dip, open and listed.
+   * - Extra DC current in the output cascode branch, as the what-ifs used, swamps the 0.13 uA light-load tail and puts sinks and mirror near 47 times gm1.
+     - serious
+     - The output cascode is regulated by a booster of 2 uA that drives its gate and carries no current through B. Its reference a_ref is a quarter-scale copy of the feedback-side fold node, so that A and fold_fb sit at the same voltage at every load.
+     - rows accuracy and ea_offset at every corner.
+   * - The schedule's switch points leave 0.15 to 1 mA below 45 degrees, where the loop bench did not look.
+     - serious
+     - The switch points (0.15 and 0.3 mA, with about 20 % hysteresis) were set from the margin, and the loop bench holds the schedule in either state just below each point.
+     - rows phase_margin_schedule_low (0.14 mA) and phase_margin_schedule_high (0.28 mA), both ranges, every corner.
+   * - With the boost on, the light-load loop loses its margin and its ringing can re-fire the detector.
+     - serious
+     - The boost scales with the unfiltered pass current (a 1:5000 slice), a lockout of about 5 us follows each hold, and the boost ends on a ramp.
+     - row phase_margin_boost at 0.1, 1 and 30 mA; rows late_boost and late_step.
+   * - Range changes under route B slew inside the detector's window, and no bench ran a 30 mA step in the 1.8 V range.
+     - serious
+     - The detector is blanked for about 3 us after either SEL edge. The range bench runs both directions at 1 and 30 mA, and the step bench runs the 1.8 V range.
+     - rows peak_range, late_range and peak_step.
+   * - The boost's own switching moves VOUT by Q/Cc when the tail and the sinks do not move together.
+     - serious
+     - Each sink rises by half the tail's boost from one gate line, and the boost ends on a ramp. The tail still runs 1.5 to 2 % above the two sinks, which at 30 mA moves VOUT by 28 to 40 mV, so the row is open.
+     - row boost_step (boost bench at 0.1 and 30 mA), open and listed.
+
 Changes made during design
 --------------------------
 
-The first cut changed the architecture in the places below. Each was found by simulation while the blocks were built. None has yet had the review that a change to the architecture needs, by reviewers with no part in it.
+The first cut changed the architecture in the first four places below, and the revised plan now takes them in. The last rows are changes made while the load step was built. Each was found by simulation. These last rows have not had the review that a change to the architecture needs, by reviewers with no part in it.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +127,19 @@ The first cut changed the architecture in the places below. Each was found by si
      - serious
      - Soft start on the reference (250 kOhm, 20 pF) and a ready latch that holds B at VBAT until the amplifier's mirror carries a third of its current.
      - rows startup, peak_startup and held_off.
-   * - The light-load loop cannot hold the output through a 0.1 to 30 mA step (undershoot above 1 V at every setting tried).
+   * - The plan removes C_B and leaves B with its parasitic capacitance. Measured with C_B at 0.5 pF and below, the tracking currents race B through a 30 mA step, the output goes to the battery and then stays collapsed for 20 to 30 us, and the function row fails (11 % at tt, 99 % at ss_cold). With no C_B, 0.25 pF of Cc already leaves 21 to 51 degrees above 0.2 mA.
      - serious
-     - None yet. A fast path whose gain falls with load is needed in the architecture.
-     - row undershoot, open.
+     - C_B stays at 1.5 pF, and route B raises Cc instead (1.18, 0.8 and 0.5 pF), which keeps the light-load Ahuja gain near 0.8.
+     - rows function and phase_margin at every corner; settings table in the design notes.
+   * - The booster of the regulated cascode, built as an integrator, rings with Cc near 12 MHz (Q about 3), and the margin collapses above 0.4 mA.
+     - serious
+     - The booster's output load is 77 kOhm in series with 2 pF, so that it is proportional (gain about 2) above 1 MHz.
+     - row phase_margin; settings table (booster off).
+   * - A comparator of the schedule resting mid-rail half-opens both switches of a segment and shorts A to its replica. An operating point found such a balance at 30 mA, with the output at 0 V.
+     - serious
+     - Each segment's two switches are driven from inverters of high and low threshold, so that a mid-rail comparator opens both.
+     - row accuracy at every corner (operating points under mismatch).
+   * - The replica of A for the parked segments, with its gate on VCN, couples VOUT into both cascode gates and costs 7 to 18 degrees from 1 to 30 mA.
+     - minor
+     - The replica has a gate bias of its own.
+     - row phase_margin.

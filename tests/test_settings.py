@@ -50,7 +50,14 @@ def test_patch_replaces_the_named_device(tmp_path):
 
 def test_every_setting_matches_the_committed_cells(tmp_path):
     import shutil
-    for name, (_, _, changes) in settings.SETTINGS.items():
+    for name, entry in settings.SETTINGS.items():
+        changes = entry[2]
         folder = tmp_path / name
         shutil.copytree(settings.ROOT + "/cells", folder / "cells")
         settings.patch(str(folder), changes)
+
+
+def test_moved_switch_points_are_held_where_they_moved():
+    assert {"iload": "280u", "segs": "2"} in settings.loop_points("b_points_double")
+    assert {"iload": "140u", "segs": "2"} in settings.loop_points("b_committed")
+    assert {"iload": "140u", "segs": "2"} not in settings.loop_points("b_points_half")

@@ -84,8 +84,10 @@ SETTINGS = {
     "b_large_segments": ("B", "Cc 1.48/0.88/0.5 pF", SEGMENTS_LARGE),
     "b_cb_1p0": ("B", "C_B 1.0 pF", [mim("ldo_core.spice", "xcb", "VBAT B", 27.2, 22.5)]),
     "b_cb_0p5": ("B", "C_B 0.5 pF", [mim("ldo_core.spice", "xcb", "VBAT B", 27.2, 15.6)]),
-    "b_points_half": ("B", "switch points 0.075 and 0.15 mA", [slice_width("xrsns", "SNS", 28, 56)]),
-    "b_points_double": ("B", "switch points 0.3 and 0.6 mA", [slice_width("xrsns", "SNS", 28, 14)]),
+    "b_points_half": ("B", "switch points 0.075 and 0.15 mA", [slice_width("xrsns", "SNS", 28, 56)],
+                      [{"iload": "70u", "segs": "2"}, {"iload": "140u", "segs": "1"}]),
+    "b_points_double": ("B", "switch points 0.3 and 0.6 mA", [slice_width("xrsns", "SNS", 28, 14)],
+                        [{"iload": "280u", "segs": "2"}, {"iload": "560u", "segs": "1"}]),
     "b_hysteresis_wide": ("B", "hysteresis about 40 %", hysteresis(4)),
     "b_booster_off": ("B", "output cascode 40/1 on VCN, no booster", BOOSTER_OFF),
     "a_boost_off": ("A", "no boost (IPASS slice 1:33000)", [slice_width("xripass", "IPASS", 2.8, 0.42)]),
@@ -171,6 +173,13 @@ def smallest_margin(folder, points, prefix):
     return min(margins)
 
 
+def loop_points(name):
+    """The free loop points, then the setting's own held points where its switch points move."""
+    entry = SETTINGS[name]
+    held = entry[3] if len(entry) > 3 else LOOP_POINTS[4:]
+    return LOOP_POINTS[:4] + held
+
+
 def run_setting(name, changes, out):
     folder = os.path.join(out, name)
     if os.path.exists(folder):
@@ -185,7 +194,7 @@ def run_setting(name, changes, out):
     log, _ = run_deck(folder, "release", {"sel": "1"}, "release")
     figures["release_peak_v"] = printed(log, "peak_v")
     figures["release_dip_mv"] = printed(log, "dip_mv")
-    figures["margin"] = smallest_margin(folder, LOOP_POINTS, "loop_")
+    figures["margin"] = smallest_margin(folder, loop_points(name), "loop_")
     figures["boosted"] = smallest_margin(folder, BOOST_POINTS, "boost_")
     return figures
 
@@ -216,7 +225,7 @@ def main(argv=None):
         results = pool.map(run_setting, names, [SETTINGS[name][2] for name in names],
                            [args.out] * len(names))
         for name, figures in zip(names, results):
-            route, what, _ = SETTINGS[name]
+            route, what = SETTINGS[name][:2]
             rows.append(row(route, what, figures))
             print(rows[-1], flush=True)
     table = os.path.join(args.out, "table.md")
