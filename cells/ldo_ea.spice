@@ -63,12 +63,12 @@ xsinkout6 sink_out_5 sink_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad
 * load tracking sinks, 1:1 copies of trk
 * 1600 um2 is a compromise: larger cuts offset at full load but slows the trk node,
 * which then lags the tail current during a load step.
-* the sinks see TRK through 55 kOhm and their own 14 pF of gate, about 0.8 us,
+* the sinks see TRK through 35 kOhm and their own 14 pF of gate, about 0.5 us,
 * so that through a load step the 0.85 return, which takes TRK directly, leads
 * them; led by the sinks instead, B is pulled down and the output overshoots
-* toward the battery. 27 kOhm left 0.4 to 1.1 V of overshoot after a 30 mA
-* step, and 100 kOhm costs 2 to 4 dB of supply rejection at 50 kHz
-xrtrkslow TRK trk_slow VSS sky130_fd_pr__res_high_po w=0.35 l=60
+* toward the battery. a slower gate cuts that overshoot further, but 55 kOhm
+* left 29 dB of supply rejection with ff devices against high passives
+xrtrkslow TRK trk_slow VSS sky130_fd_pr__res_high_po w=0.35 l=38
 xtrkdiode TRK TRK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 xtrkfb FOLD_FB trk_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 xtrkout A trk_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=2 ad=58 as=58 pd=400.6 ps=400.6

@@ -1,51 +1,271 @@
 Design notes
 ============
 
-These notes keep each failure met while the first cut was built, with its cause and its fix, and the measurements behind the open rows. Every figure here comes from the schematic (no block is drawn yet). Figures marked *sign-off run* come from ``signoff run signoff/ldo.toml`` of 2026-12-22 on the committed netlists. Figures marked *settings sweep* come from ``make settings`` (``tools/settings.py``) at tt on the same day. Figures marked *scratch* come from single ``signoff sim`` runs at tt on an intermediate netlist, named in the note, and were not repeated on the final one.
-
-Loop
-----
-
-Replica latch with PG low
-   The first operating point of the whole regulator sat with VOUT at VBAT and PG near 1.3 V. Once the pass device leaves saturation, its replica slices stop copying I_load/N and carry milliamps. The tracking sinks then crush the folding nodes, which holds B and PG low. Each tracking slice now feeds its port through a PMOS limiter on VBP of about twice its full-load share.
-
-Loop break missed the tracking loops
-   With Tian's probe in the wire from the pass drains to VOUT, the return ratio at 30 mA climbed to +270 degrees of phase while its magnitude fell, which is a right-half-plane pole in T (scratch, first amplifier netlist). The loop from PG through the replica, the amplifier's bias and B back to PG never crosses that wire, so a break there cannot give a valid margin once the replica tracks the load. Every loop of the regulator passes through PG, so the top level now has an estimated wire from the buffer (PGB) to the pass gates (PG), and the loop bench breaks that wire.
-
-Cascode pole at node A
-   With the amplifier's output cascode at 100/2 um, the margin at 1 mA was 29 to 36 degrees (scratch). Its gate capacitance at A, beside Cc, put the pole of Cc through the cascode near 7 MHz. The cascodes are now 40/1 um. A 100/0.5 um cascode held the margin too, but it cost 2 dB of supply rejection at tt and gained nothing in the load step once the slew boost below was removed.
-
-Cc/C_B
-   With C_B at 1 pF the worst margin was 42.6 degrees at ff_hot and 10 mA (scratch). At 1.5 pF (Cc/C_B = 0.33) the smallest margin is 49.7 degrees at tt, 51.2 at ss_cold and 49.8 at ff_hot, all at 1 mA in the 1.1 V range (sign-off run).
-
-Tracking race through a load step
-   The amplifier's return of 0.85 of TRK goes through one more mirror node than the TRK sinks, so through a load step the sinks at A led the return into B by several microamps, against the amplifier's own 1 uA. That pulled B down, which raised the replica current again. Feeding the return from two separate replica slices removed the lag but then led the sinks, and their mismatch, about 1 uA of 25 uA at B over a gm1 of 60 uS, failed the accuracy row at 30 mA (9 of 120 samples, worst 5.2 %). The fix has two parts. The tracking slices now see PG through a 2 us low-pass (1 MOhm and 2 pF to VBAT), so that their currents follow the load as a bias. And the TRK sinks see TRK through 27 kOhm and their own 14 pF of gate, so that the single matched return mirror leads them. With that, the function row is met at every corner. A 100 kOhm resistor there cost 4 dB of supply rejection at 50 kHz, because the sinks and the return then differ in phase on the ripple that TRK carries.
-
-Start-up
---------
-
-Output followed the battery to 3 V
-   BIAS_OK rose when the battery passed about 1 V, long before the amplifier had headroom. B collapsed, the pass device turned fully on, and B then took about 40 us to slew back. The deeper cause was the amplifier's sink bias line, which charges about 24 pF of stacked sink and diode gates from 0.44 uA. Until it is up, both folding nodes float and the loop wakes far from balance. The fix has three parts. The sink bias branch was tripled. A soft start was added: VREF reaches the input pair through 250 kOhm and 20 pF. And a ready latch now holds B at VBAT and the soft-start node at VSS until a copy of the amplifier's mirror carries a third of its current. The start-up peak is now 1.141 to 1.856 V and the settling time 61 to 79 us at the three corners (sign-off run).
-
-Ready signal that followed the mirror
-   The first version of that hold followed the mirror detector directly. A 30 mA load step starves the mirror for a moment, so the hold pinned B at VBAT and left the loop dead under load (scratch, function bench at 0 V through both 30 mA points). The ready signal is now a latch, set once by the mirror detector and re-armed only when BIAS_OK falls. A 0.2 pF capacitor from VBAT makes it power up not ready.
-
-Bias detector pull-up
-   The first bias detector used a 10 MOhm res_xhigh_po pull-up, which ngspice models poorly here. It is now 3.3 MOhm of res_high_po against a two-unit sink. BIAS_OK stays below 1 mV from a 0.4 V battery upward while IBIAS is absent, and the bias block draws 7.1 uA with IBIAS present.
-
-Testbench
----------
-
-- ``gnd`` is node 0 in ngspice, so the sensed ground pin is ``vssdut``.
-- At VBAT = 0 the operating point of the start-up transient came out with VOUT near -9 V. The start-up and function benches now start from rest (``uic``), as a power-up from a dead battery does.
-- An ideal 100 uA sink drags VOUT negative before the regulator is up, which a digital core never does. In the benches that start from rest, the load current is scaled by tanh(VOUT/50 mV), which is exact at any regulated level.
-- In the load bench the DC sweep lost convergence above a few milliamps. It now takes two operating points.
-- The function bench first built its settled error with ngspice's ``compose`` from expressions such as ``$&v1/1.1``. These were not evaluated, so the bench printed 0.215 % at tt while the sample 35 us after the 30 mA step read -2.5 mV. The error is now computed by ``tools/sampled.py`` from the waveform, with tests that include a collapsed output. Every function figure before that change was wrong, including the passes that drove the choices above, which were checked again on the printed samples.
+These notes keep each failure met while the regulator was built, with its cause and its fix, and the measurements behind the open rows. Every figure comes from the schematic, because no block is drawn yet. Figures marked *sign-off run* come from ``signoff run signoff/ldo.toml`` on the committed netlists, the first cut's of 2026-12-22 where the text says first cut and the present ones otherwise. Figures marked *settings sweep* come from ``make settings`` (``tools/settings.py``) at tt. Figures marked *scratch* come from single ``signoff sim`` runs on an intermediate netlist, named in the note, and were not repeated on the final one. Figures marked *block bench* come from a block's own bench run alone, in a folder outside the project.
 
 Load step
 ---------
 
-At every setting tried, the undershoot on the 0.1 to 30 mA step is above 1 V, so the output collapses. The light-load loop crosses near 0.4 MHz, and 200 pF on a 30 mA/us ramp loses 100 mV in 36 ns. To supply the first 3 mA the pass gate must fall about 120 mV within that time, while the fast path through Cc moves B by only Cc/(Cc + C_B) of the output's fall. The table comes from the settings sweep. It varies Cc/C_B (C_B of 2, 1.5 and 1 pF with Cc at 0.5 pF) and the diode share of the replica on PG.
+The first cut lost its output on a 0.1 to 30 mA step in 1 us (1479 to 1785 mV, sign-off run of the first cut), because its light-load loop crossed near 0.4 MHz while 200 pF on a 30 mA/us ramp loses 100 mV in 36 ns. Two changes were built, in this order: route B, which raises the light-load gain of the Ahuja path and lowers it as the pass current rises, and route A, a slope detector that boosts the amplifier's tail during the event. Together they bring the undershoot to 664 to 813 mV at the three corners, which is still far from the specification's 100 mV.
+
+Route B, Cc scheduled by the pass current
+   Cc is a fixed 0.5 pF and two segments of 0.3 and 0.38 pF (ldo_core). A segment's lower plate sits on A at light load and moves to arep, a low-impedance replica of A, as the pass current rises, so the path carries 1.18 pF below 0.15 mA, 0.8 pF up to 0.3 mA and 0.5 pF above. The schedule (ldo_sched) takes I_load/500 from an unfiltered slice on PG and compares four and two copies of it against a 1 uA unit, with 0.2 uA more while the segment is on, which gives about 20 % of hysteresis. The switch points come from the margin: the larger state holds 53 degrees or more just below each point at every corner (sign-off run), while the points at 0.3 and 0.6 mA left 38.9 degrees at 0.28 mA in the largest state (settings sweep). The output cascode is regulated by a booster of 2 uA (ldo_ea). It holds A at a_ref, a quarter-scale copy of the feedback-side fold node whose sinks follow the folding and tracking sinks, so both fold nodes sit at the same voltage from 0.1 to 30 mA.
+
+Booster rang with Cc
+   The first booster was a PMOS pair with a mirror load, an integrator on the cascode gate. With Cc near 0.8 pF it rang with the pole of Cc at A near 12 MHz: A moved 4 dB more than VOUT there and the margin fell from 70 degrees at 0.4 mA to -25 at 1 mA (scratch). A series 77 kOhm and 2 pF on the booster's output makes it proportional, with a gain near 2, above 1 MHz, which damps the pair. With it the margin rose everywhere against the plain cascode, from 56 to 71 degrees at 0.1 mA and from 50 to 61 at 1 mA (scratch).
+
+A_ref off the fold node
+   Referred to a fixed 1 uA copy, A sat up to 60 mV away from fold_fb at full load, the sinks then carried different currents through their output conductance, and the amplifier's offset rose to 11.3 mV (scratch). The copy's sinks now follow the folding sink and the tracking sink, and the offset is back to 5.9 mV (sign-off run).
+
+Replica of A on VCN
+   The first arep was a follower with its gate on VCN, the cascodes' bias. The parked segments then coupled VOUT through its gate into both cascode gates, which cost 7 to 18 degrees from 1 to 30 mA (scratch). arep has a gate bias of its own.
+
+Comparator resting mid-rail
+   In an operating point under mismatch at 30 mA, a comparator of the schedule balanced at 1.26 V, half-opened both switches of its segment and fed 0.13 uA from arep into A. That matched the light-load tail and held the output at 0 V in 24 of 120 samples (scratch). The two switches of each segment are now driven from inverters of high and low threshold, so a comparator resting mid-rail opens both, and every sample regulates.
+
+C_B kept
+   The plan removes C_B. With C_B at 0.5 pF and the light-load Cc near 0.57 pF, the tracking currents raced B through the 30 mA step: the sinks at A led the amplifier's return, B fell to 0.09 V, the output rose to the battery and then, with the pass device off and the light-load tail left to slew B, stayed near 0 V for 25 us. The function row read 11 % at tt and 99 % at ss_cold (scratch). With C_B at 1 pF it still read 7.7 % at ss_cold. C_B stays at 1.5 pF and Cc is raised instead. The tracking sinks see TRK through 35 kOhm rather than 27, which cut the overshoot after a 30 mA step in the 1.1 V range from 0.38 to 1.06 V to 0.27 to 0.82 V (scratch). 55 kOhm cut it to 0.11 to 0.36 V, but left 29.1 dB of supply rejection at the crossing of ff devices with high passives (crossings run), and 35 kOhm is what that crossing allows. With no C_B at all, 0.25 pF of Cc gave 63 degrees at 0.1 mA but 21 to 51 degrees above 0.2 mA (scratch, booster before its damping).
+
+Route A, the slope detector
+   ldo_slew senses VOUT through 0.85 pF into a class-AB common-gate pair, and compares half-scale copies of its currents in each direction against half a bias unit, so its window is 1.00 to 1.30 V/us over the corners. When it fires and the bias, the ready latch, the lockout and the SEL blanking allow, it switches on a tail boost of about 0.8 times I_load/5000 (3.4 uA at 30 mA and tt, clipped near 7 uA) into the amplifier's tail, and each folding sink by half of it, from one gate line. Three MIM timers give a hold of about 1 us, a ramp of 0.2 to 0.5 us and a lockout of about 5.4 us, and SEL blanking lasts about 3 us after either edge. At rest the output switches are open and the boost is a few pA. The block's own bench (benches/slew.sp) drives VOUT through 1 Ohm onto 200 pF, with the amplifier's nodes held at their operating levels.
+
+.. list-table:: Slope detector alone (block bench, IPASS at 1:1000 when measured)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - standing current at 0.1 mA
+     - 6.7 uA
+     - 7.7 uA
+     - 5.4 uA
+   * - boost at 0.5 V/us, either direction
+     - 0.1 pA
+     - 0.2 pA
+     - 0.1 pA
+   * - fires at 3 V/us, either direction
+     - yes
+     - yes
+     - yes
+   * - start of a 30 mA/us edge to half the boost
+     - 46 ns
+     - 43 ns
+     - 54 ns
+   * - hold, ramp 90 to 10 %
+     - 0.9 us, 460 ns
+     - 1.0 us, 410 ns
+     - 0.8 us, 500 ns
+   * - tail boost against the two sinks at 10 mA
+     - +1.9 %
+     - +1.4 %
+     - +2.5 %
+
+Under 30 fixed-seed samples at tt the detector stayed off at 0.5 V/us and fired at 3 V/us in every sample (sign-off run, rows slew_quiet and slew_fires), and its edge time ran from 44 to 48 ns (block bench).
+
+Detector too slow
+   The edge reaches the threshold after about 7 ns, the common-gate input adds about 10 ns, and the long matched mirrors and threshold devices add about 20 ns more. A version with short mirrors reached 30 ns, but a third of its mismatch samples fired at 0.5 V/us and four missed 3 V/us in one direction (block bench). The matched version was kept, and row slew_timing (28 to 55 ns against 20) is open. A faster comparator, or more standing current in the common-gate input than the 10 uA budget allows, would be needed.
+
+Boost too strong for the loop
+   At I_load/1000 the boost held on left 29 to 46 degrees at 1 and 30 mA (scratch), and at 1:3000 44.2 degrees at 1 mA (settings sweep). At 1:5000 the boosted loop holds 45.5 degrees at 1 mA (sign-off run) and 40.8 degrees at 10 mA and ff_hot, which is outside the rows' points (scratch). The stronger settings would give 567 and 666 mV of undershoot against 691 mV at tt (settings sweep).
+
+Boost moves the output at rest
+   The tail boost runs 1.5 to 2.5 % above the two sinks, so while it is on about 0.1 uA at 30 mA lands at B. Fired at rest by a charge pulse into the detector's input, the boost moves VOUT by 4.2 to 6.1 mV at 0.1 mA and 14.5 to 28.3 mV at 30 mA (sign-off run, row boost_step open).
+
+Settings sweep
+   Each line below changes one setting of the committed design. At tt it runs the step in the 1.1 V range, the release in the 1.8 V range, the loop in the 1.1 V range at 0.1, 1, 10 and 30 mA and held in the larger state just below each switch point, and the loop with the boost held on at 1 and 30 mA (settings sweep, two runs on 2026-12-22, the moved switch points in the second). The first line is the committed design, and its figures agree with the sign-off run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - setting
+     - undershoot (mV)
+     - overshoot after the dip (mV)
+     - release peak (V)
+     - release dip (mV)
+     - late peak-to-peak (mV)
+     - smallest margin (deg)
+     - boost held on (deg)
+   * - B
+     - Cc 1.18/0.8/0.5 pF, C_B 1.5 pF, points 0.15 and 0.3 mA, booster on
+     - 691
+     - 170
+     - 2.420
+     - 1563
+     - 0.01
+     - 53.7 (iload=140u segs=2)
+     - 45.5 (iload=1m boost=1)
+   * - B
+     - Cc 0.5 pF fixed
+     - 1026
+     - 176
+     - 2.421
+     - 1804
+     - 0.02
+     - 58.5 (iload=1m)
+     - 45.5 (iload=1m boost=1)
+   * - B
+     - Cc 1.48/0.88/0.5 pF
+     - 601
+     - 169
+     - 2.420
+     - 1200
+     - 0.01
+     - 43.1 (iload=140u segs=2)
+     - 45.5 (iload=1m boost=1)
+   * - B
+     - C_B 1.0 pF
+     - 481
+     - 168
+     - 2.317
+     - 1445
+     - 0.01
+     - 43.8 (iload=140u segs=2)
+     - 41.5 (iload=1m boost=1)
+   * - B
+     - C_B 0.5 pF
+     - 386
+     - 92
+     - 2.196
+     - 1423
+     - 0.01
+     - 26.3 (iload=140u segs=2)
+     - 31.3 (iload=1m boost=1)
+   * - B
+     - switch points 0.075 and 0.15 mA
+     - 901
+     - 172
+     - 2.421
+     - 1566
+     - 0.02
+     - 58.5 (iload=1m)
+     - 45.5 (iload=1m boost=1)
+   * - B
+     - switch points 0.3 and 0.6 mA
+     - 628
+     - 169
+     - 2.420
+     - 1561
+     - 0.01
+     - 38.9 (iload=280u segs=2)
+     - 45.5 (iload=1m boost=1)
+   * - B
+     - hysteresis about 40 %
+     - 678
+     - 169
+     - 2.420
+     - 1563
+     - 0.01
+     - 53.7 (iload=140u segs=2)
+     - 45.5 (iload=1m boost=1)
+   * - B
+     - output cascode 40/1 on VCN, no booster
+     - 717
+     - 170
+     - 2.436
+     - 1607
+     - 0.01
+     - 48.2 (iload=140u segs=2)
+     - 37.3 (iload=1m boost=1)
+   * - A
+     - no boost (IPASS slice 1:33000)
+     - 895
+     - 204
+     - 2.427
+     - 1517
+     - 0.02
+     - 53.7 (iload=140u segs=2)
+     - 54.4 (iload=1m boost=1)
+   * - A
+     - boost scale 1:3000
+     - 666
+     - 169
+     - 2.419
+     - 1574
+     - 0.01
+     - 53.7 (iload=140u segs=2)
+     - 44.2 (iload=1m boost=1)
+   * - A
+     - boost scale 1:1000
+     - 567
+     - 169
+     - 2.412
+     - 1626
+     - 0.01
+     - 53.6 (iload=140u segs=2)
+     - 33.5 (iload=1m boost=1)
+   * - A
+     - hold about 0.5 us
+     - 756
+     - 198
+     - 2.420
+     - 1528
+     - 0.02
+     - 53.7 (iload=140u segs=2)
+     - 45.5 (iload=1m boost=1)
+   * - A
+     - hold about 2 us
+     - 691
+     - 169
+     - 2.420
+     - 1578
+     - 0.01
+     - 53.7 (iload=140u segs=2)
+     - 45.5 (iload=1m boost=1)
+   * - A
+     - Cs 0.6 pF, threshold near 1.6 V/us
+     - 694
+     - 170
+     - 2.430
+     - 1562
+     - 0.01
+     - 53.6 (iload=140u segs=2)
+     - 45.5 (iload=1m boost=1)
+   * - A
+     - Cs 1.2 pF, threshold near 0.8 V/us
+     - 691
+     - 169
+     - 2.405
+     - 1560
+     - 0.01
+     - 53.7 (iload=140u segs=2)
+     - 45.5 (iload=1m boost=1)
+   * - A
+     - replica low-pass 1 us
+     - 836
+     - 176
+     - 2.524
+     - 1485
+     - 0.02
+     - 53.7 (iload=140u segs=2)
+     - 45.4 (iload=1m boost=1)
+   * - A
+     - replica low-pass 4 us
+     - 690
+     - 159
+     - 2.364
+     - 1142
+     - 0.09
+     - 53.6 (iload=140u segs=2)
+     - 45.5 (iload=1m boost=1)
+
+Records toward the undershoot row
+   The row stays open at 664 to 813 mV (sign-off run). The records, all at tt unless named:
+
+   1. Route B alone, first setting: C_B 0.5 pF, Cc 0.25 pF fixed with 0.12 and 0.2 pF segments, booster on. Undershoot 819 mV at tt (scratch), but the output rails after the step and the function row fails at every corner but ff_hot.
+   2. Route B with C_B kept at 1.5 pF and Cc of 1.18, 0.8 and 0.5 pF. Undershoot 895, 862 and 994 mV at the three corners with the boost off (scratch), 1026 mV with the segments removed (settings sweep).
+   3. Route A added at three boost scales: 567, 666 and 691 mV at 1:1000, 1:3000 and 1:5000 (settings sweep). Only the last holds 45 degrees with the boost on, so it stands.
+
+   Every setting that lowers the undershoot further in the sweep (a smaller C_B, larger segments, a stronger boost) costs the margin below 45 degrees somewhere. The light-load crossover is now about 0.9 MHz at 53 degrees or more against the first cut's 0.37 MHz, which is as far as the margin allows, and the estimate of the plan (a 10 MHz loop from 0.1 mA) is out of reach with this pass device and buffer. The records and this analysis are offered for out-of-reach.
+
+Release and overshoot
+   After a 30 to 0.1 mA release the pass device is shut hard (PG at the battery), B rises to about 2.3 V, and the amplifier brings it back at its light-load tail of about 0.1 uA, which takes about 20 us. The output, discharged by the 0.1 mA load at 0.5 V/us, falls below any detector threshold and reaches 0 to 0.14 V before the loop catches it (rows release_dip, late_release and peak_release open, sign-off run). The late window, 30 us after the release, still holds the end of that recovery rather than an oscillation. A larger fixed tail (0.27 uA) left the dip unchanged and cost 9 degrees at 1 mA (scratch). A slower replica low-pass (4 us) eased the release to 2.364 V and 1142 mV (settings sweep) but not enough. The overshoot after the dip of a load step, up to 416 mV above nominal (10 mA step, 1.8 V range, ff_hot), and the 1.8 V range's peak of 1.98 to 2.18 V (row peak_step) stay open too (sign-off run).
+
+First cut
+   The first cut's records follow unchanged. They were taken with C_B at 1.5 pF, Cc at 0.5 pF, a 7 mm pass device and no schedule or detector.
+
+At every setting tried, the undershoot on the 0.1 to 30 mA step is above 1 V, so the output collapses. The light-load loop crosses near 0.4 MHz, and 200 pF on a 30 mA/us ramp loses 100 mV in 36 ns. To supply the first 3 mA the pass gate must fall about 120 mV within that time, while the fast path through Cc moves B by only Cc/(Cc + C_B) of the output's fall. The table comes from the first cut's settings sweep, whose settings the present ``tools/settings.py`` no longer holds. It varies Cc/C_B (C_B of 2, 1.5 and 1 pF with Cc at 0.5 pF) and the diode share of the replica on PG.
 
 .. list-table::
    :header-rows: 1
@@ -112,16 +332,202 @@ The transient path that Bouvane regulator architecture (Budgets, Load step) name
 
 The undershoot row and the release-peak row therefore stay open, with 1479 to 1785 mV and 2.43 to 2.54 V (sign-off run). The output recovers from the collapse before each settled point of the function bench, which is met at every corner (0.075 % at tt, 0.39 % at ff_hot). The light-load loop is the limit of the architecture. A fast path whose gain is high at light load and falls with load would answer it, but a switched C_B cannot be used, because its charge dump undoes the movement of B that the step needs. That change belongs in the architecture and its review.
 
+Headroom
+--------
+
+At ss_cold, 2.8 V and 30 mA the first cut's pass device took 1.31 V and the follower 1.14 V, which left B at 0.35 V and A at 0.30 V, with the output cascode in triode. The plan's levers were tried in its order (block bench on the first cut's amplifier, then sign-off run on the present one).
+
+1. A wider pass device. 14 mm at 0.5 um takes 86 mV less than 7 mm there. The replica slices keep their ratios to the load, and the follower's pole at ff_hot and 0.1 mA falls from 21 to 11.5 MHz.
+2. A follower for the current it carries. 800 um rather than 400 um, and the diode share on PG at 1:200 rather than 1:100, take 85 mV more. A 1600 um follower gave 37 mV more again but cost 2 to 4 dB of supply rejection (30.0 dB at ff_hot).
+3. Folding sinks at lower overdrive (w=56 l=14, twice the area) with a lower VCN (l=7 on its diode). B minus A rose by 60 mV but the amplifier's gain fell to 55 dB at ss_cold and 57 dB at tt, and the offset rose to 9.9 mV (scratch), so it was not kept.
+4. A native output cascode was not simulated. It would not lower the floor, which is A plus the cascode's saturation voltage of 0.07 V, and it needs a gate bias of its own.
+
+With 1 and 2, B minus A at ss_cold is 0.209 V (1.8 V range) and 0.233 V (1.1 V range) against the 0.35 V that 0.25 V above the floor needs, so row headroom is open. The amplifier's gain there is 60.8 and 61.4 dB (row ea_gain, met), and the supply rejection is 33 dB or more at every corner (row psr, met).
+
+Loop
+----
+
+Replica latch with PG low
+   The first operating point of the whole regulator sat with VOUT at VBAT and PG near 1.3 V. Once the pass device leaves saturation, its replica slices stop copying I_load/N and carry milliamps. The tracking sinks then crush the folding nodes, which holds B and PG low. Each tracking slice now feeds its port through a PMOS limiter on VBP of about twice its full-load share.
+
+Loop break missed the tracking loops
+   With Tian's probe in the wire from the pass drains to VOUT, the return ratio at 30 mA climbed to +270 degrees of phase while its magnitude fell, which is a right-half-plane pole in T (scratch, first amplifier netlist). The loop from PG through the replica, the amplifier's bias and B back to PG never crosses that wire, so a break there cannot give a valid margin once the replica tracks the load. Every loop of the regulator passes through PG, so the top level now has an estimated wire from the buffer (PGB) to the pass gates (PG), and the loop bench breaks that wire.
+
+Cascode pole at node A
+   With the amplifier's output cascode at 100/2 um, the margin at 1 mA was 29 to 36 degrees (scratch). Its gate capacitance at A, beside Cc, put the pole of Cc through the cascode near 7 MHz. The cascodes are now 40/1 um. A 100/0.5 um cascode held the margin too, but it cost 2 dB of supply rejection at tt and gained nothing in the load step once the slew boost below was removed.
+
+Cc/C_B in the first cut
+   With C_B at 1 pF the worst margin was 42.6 degrees at ff_hot and 10 mA (scratch). At 1.5 pF (Cc/C_B = 0.33) the smallest margin is 49.7 degrees at tt, 51.2 at ss_cold and 49.8 at ff_hot, all at 1 mA in the 1.1 V range (sign-off run).
+
+Tracking race through a load step
+   The amplifier's return of 0.85 of TRK goes through one more mirror node than the TRK sinks, so through a load step the sinks at A led the return into B by several microamps, against the amplifier's own 1 uA. That pulled B down, which raised the replica current again. Feeding the return from two separate replica slices removed the lag but then led the sinks, and their mismatch, about 1 uA of 25 uA at B over a gm1 of 60 uS, failed the accuracy row at 30 mA (9 of 120 samples, worst 5.2 %). The fix has two parts. The tracking slices now see PG through a 2 us low-pass (1 MOhm and 2 pF to VBAT), so that their currents follow the load as a bias. And the TRK sinks see TRK through 27 kOhm and their own 14 pF of gate, so that the single matched return mirror leads them. With that, the function row is met at every corner. A 100 kOhm resistor there cost 4 dB of supply rejection at 50 kHz, because the sinks and the return then differ in phase on the ripple that TRK carries.
+
+Start-up
+--------
+
+Output followed the battery to 3 V
+   BIAS_OK rose when the battery passed about 1 V, long before the amplifier had headroom. B collapsed, the pass device turned fully on, and B then took about 40 us to slew back. The deeper cause was the amplifier's sink bias line, which charges about 24 pF of stacked sink and diode gates from 0.44 uA. Until it is up, both folding nodes float and the loop wakes far from balance. The fix has three parts. The sink bias branch was tripled. A soft start was added: VREF reaches the input pair through 250 kOhm and 20 pF. And a ready latch now holds B at VBAT and the soft-start node at VSS until a copy of the amplifier's mirror carries a third of its current. The start-up peak is now 1.141 to 1.856 V and the settling time 61 to 79 us at the three corners (sign-off run).
+
+Ready signal that followed the mirror
+   The first version of that hold followed the mirror detector directly. A 30 mA load step starves the mirror for a moment, so the hold pinned B at VBAT and left the loop dead under load (scratch, function bench at 0 V through both 30 mA points). The ready signal is now a latch, set once by the mirror detector and re-armed only when BIAS_OK falls. A 0.2 pF capacitor from VBAT makes it power up not ready.
+
+Bias detector pull-up
+   The first bias detector used a 10 MOhm res_xhigh_po pull-up, which ngspice models poorly here. It is now 3.3 MOhm of res_high_po against a two-unit sink. BIAS_OK stays below 1 mV from a 0.4 V battery upward while IBIAS is absent, and the bias block draws 7.1 uA with IBIAS present.
+
+Start-up time
+   After the ready latch releases B at about 28 us, B slews from the battery to its operating level at the light-load tail of 0.1 uA across C_B and the 1.18 pF of Cc, which takes about 35 us at ss_cold. The start-up row reads 92.6 us there against its 100 us (sign-off run), up from 79 us in the first cut, whose Cc was 0.5 pF.
+
+Testbench
+---------
+
+- ``gnd`` is node 0 in ngspice, so the sensed ground pin is ``vssdut``.
+- At VBAT = 0 the operating point of the start-up transient came out with VOUT near -9 V. The start-up and function benches now start from rest (``uic``), as a power-up from a dead battery does.
+- An ideal 100 uA sink drags VOUT negative before the regulator is up, which a digital core never does. In the benches that start from rest, the load current is scaled by tanh(VOUT/50 mV), which is exact at any regulated level.
+- In the load bench the DC sweep lost convergence above a few milliamps. It now takes two operating points.
+- An operating point of the whole regulator has several valid solutions. The ready latch held not ready gives one with the pass device off, and under ngspice's HSPICE-compatible mode, which signoff sets, gmin stepping failed at some loads and mismatch samples. The benches that take an operating point include ``guess.spice``: 100 kOhm on the latch's set node, which stands for the latch having powered up, and node sets near regulation and at the schedule's state for the load. The sign-off configuration also lets ngspice fall back on 150 us of start-up transient (``optran``) where the other methods fail, because its default of 10 us ends before the latch and the soft start. signoff notes where that fallback was used.
+- Every bench now draws its load through tanh(VOUT/50 mV), so that no operating point search finds VOUT tens of volts below ground.
+- A ``.nodeset`` in the shared fixture acted as an initial condition under ``uic`` in that mode and started VOUT at 1.4 V in the start-up bench (scratch). Node sets are kept out of the fixture.
+- The loop bench holds the schedule's state with a current source of its own on each comparator node (10 kOhm against the chosen level), and holds the slope boost on by pulling its hold and switch timers to VBAT through 100 kOhm. With the parameter left at its free value the sources carry no current.
+- The function bench first built its settled error with ngspice's ``compose`` from expressions such as ``$&v1/1.1``. These were not evaluated, so the bench printed 0.215 % at tt while the sample 35 us after the 30 mA step read -2.5 mV. The error is now computed by ``tools/sampled.py`` from the waveform, with tests that include a collapsed output. Every function figure before that change was wrong, including the passes that drove the choices above, which were checked again on the printed samples.
+
 Supply rejection
 ----------------
 
-At 30 mA the loop gain at 50 kHz is 53 dB in the 1.1 V range and 46 dB in the 1.8 V range (scratch). Yet the rejection is 34.3 to 39.4 dB at tt and ff_hot (sign-off run), so the error enters at the amplifier's input. A node-by-node AC run at tt showed 1 mV/V of ripple on the soft-start node, coupled from the tail through the input device's gate. It also showed the rest as the amplifier's own supply asymmetry, FB sitting 11 mV/V from the reference. The soft start moved from 1 MOhm and 5 pF to 250 kOhm and 20 pF, which gained 0.5 dB. Part of the remainder is TRK ripple. PG over-tracks the battery by a few percent to hold the pass device's current against its channel-length modulation, and the low-passed gate of the replica follows it, although the replica, cascoded by its limiter, needs no such correction. At ss_cold in the 1.8 V range (2.8 V in, 30 mA) the amplifier sits near its floor and the rejection is 21.7 dB (sign-off run, 30.3 dB in the 1.1 V range), so that row stays open.
+In the first cut the error entered at the amplifier's input. A node-by-node AC run at tt showed 1 mV/V of ripple on the soft-start node, coupled from the tail through the input device's gate, and FB sitting 11 mV/V from the reference from the amplifier's own supply asymmetry. The soft start moved from 1 MOhm and 5 pF to 250 kOhm and 20 pF, which gained 0.5 dB. Part of the remainder is TRK ripple, which the sinks' slower gate now carries with a phase lag. With the wider pass device and follower, the amplifier has its gain at ss_cold and the rejection is 31.0 dB worst (ff_hot, 1.8 V range) against 21.7 dB in the first cut (sign-off run). The resistor on the tracking sinks' gate trades rejection against the overshoot after a step: at 55 kOhm the crossing of ff devices with high passives read 29.1 dB, at 35 kOhm 30.8 dB (scratch), and 100 kOhm misses the row at ff_hot itself (29.7 dB, scratch).
 
 Block benches
 -------------
 
-Each block was first benched alone at tt with plain ngspice decks that are not kept in the project. The figures below are from those runs, on the blocks as they were handed over, before the changes above.
+Each block was first benched alone at tt with plain ngspice decks that are kept outside the project, except the slope detector's, which is benches/slew.sp. The figures below are from those runs, on the blocks as they were handed over, before the changes above.
 
 - ldo_divider: tap ratio error 2e-5 % in both ranges, 7.49 uA at 1.8 V, 0.07 % sigma of the ratio over 30 samples, FB settled to 0.1 % within 120 ns of a SEL edge. The path from VOUT to FB has a pole near 10 MHz, which lies in the gm1 path and is inside every loop run since.
 - ldo_bias: 1.0 uA unit currents on VBP and VBN, BIAS_OK high 0.5 us after IBIAS arrives and low from a 1 V battery while it is absent.
 - ldo_ea: 77.6 dB of gain at the fixed currents and 68.7 dB at full tracking, offset sigma 2.3 to 2.8 mV over 30 samples at the three corners. The gain falls below 60 dB for B under about 0.6 V (44 dB at 0.5 V, fixed currents). At ss_cold and 30 mA, B sits in that region, which is part of why supply rejection misses there. The output cascode reaches 0.41 mS at full tracking, short of the 0.5 to 1 mS aimed at. That item is not a row, and the margin is met without it.
+- ldo_slew (benches/slew.sp, with IPASS at 1:1000 then): see the table under Load step.
+- Output stage at ss_cold, 2.8 V, 30 mA, on the first cut's amplifier: with a 14 mm pass device, an 800 um follower and the diode share at 1:200, B rose from 0.351 to 0.522 V in the 1.8 V range and the amplifier's gain from 34.2 to 61.1 dB, and the supply rejection from 21.7 to 32.4 dB. The smallest margin moved from 49.7 to 50.2 degrees.
+
+Corners
+-------
+
+Every locked row and every row of the project's own was run at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt for accuracy, ea_offset and the detector's thresholds (sign-off run of 2026-12-22, figures in the README's results table). The locked rows that the first cut met are still met. Three rows now hold little margin: the start-up time (92.6 us at ss_cold in the 1.8 V range against 100 us), the supply rejection (31.0 dB at ff_hot in the 1.8 V range against 30 dB) and the margin with the boost held on (45.5 degrees at tt, 1 mA, 1.1 V range). The undershoot and the project's rows for the release, the overshoot after the dip, the headroom, the boost's own step and the detector's timing are open, and signoff/pending lists each with its figure.
+
+Mismatch reaches the regulated output through the amplifier (5.9 mV worst of 60 samples, alone), the divider and the schedule's segments. The segments carry no DC current, and their switches open before they close, so the schedule adds no offset of its own: the accuracy row reads 0.99 % worst over 120 samples, against 0.93 % in the first cut. The detector's threshold under mismatch is held by rows slew_quiet and slew_fires.
+
+Crossings
+---------
+
+.. crossings table begins
+
+Written by ``tools/crossings.py`` (``make crossings``) on 2026-12-23 from ``signoff sim build/crossings.toml BENCH --corner ss_cold_high,ss_hot_low,ff_hot_low,ff_passives_high,ss_passives_low``, on the schematic.
+Each line is signoff's own verdict on a row over the crossings that its bench ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - stands for
+     - row
+     - verdict
+     - worst case
+   * - offset
+     - ldo_ea (with ldo_bias)
+     - ea_offset
+     - met
+     - 6.22854 mV (at most 15) at ss_hot_low load=1 sample 11; 300 values from 0.0057404 to 6.2285
+   * - headroom
+     - ldo_ea and ldo_buf at full load
+     - headroom
+     - met
+     - 0.424356 V (at least 0.35) at ss_hot_low iload=30m sel=1; 10 values from 0.42436 to 0.7477
+   * - headroom
+     - ldo_ea and ldo_buf at full load
+     - ea_gain
+     - met
+     - 61.661 dB (at least 60) at ss_hot_low iload=30m sel=1; 10 values from 61.661 to 72.853
+   * - dc
+     - ldo_divider and the whole loop, under mismatch
+     - accuracy
+     - met
+     - 1.0772 % (at most 3) at ss_hot_low iload=30m sel=0 sample 11; 600 values from 2.3957e-05 to 1.0772
+   * - loop
+     - ldo_buf, ldo_sched and the loop
+     - phase_margin
+     - met
+     - 56.09 deg (at least 45) at ss_passives_low iload=1m sel=0; 40 values from 56.09 to 75.8
+   * - loop
+     - ldo_buf, ldo_sched and the loop
+     - phase_margin_schedule_low
+     - met
+     - 51.65 deg (at least 45) at ss_passives_low iload=140u segs=2 sel=0; 20 values from 51.65 to 71.66
+   * - loop
+     - ldo_buf, ldo_sched and the loop
+     - phase_margin_schedule_high
+     - met
+     - 54.13 deg (at least 45) at ss_passives_low iload=280u segs=1 sel=0; 20 values from 54.13 to 75.33
+   * - loop
+     - ldo_buf, ldo_sched and the loop
+     - phase_margin_boost
+     - missed
+     - 40.19 deg (at least 45) at ss_passives_low boost=1 iload=1m sel=0; 30 values from 40.19 to 74.42, 1 outside
+   * - threshold
+     - ldo_slew
+     - slew_quiet
+     - met
+     - 5.85749e-08 V (at most 0.5) at ss_hot_low ipass=20n sample 13; 300 values from 1.8565e-08 to 5.8575e-08
+   * - threshold
+     - ldo_slew
+     - slew_fires
+     - met
+     - 2.80556 V (at least 1.5) at ff_passives_high ipass=6u sample 16; 300 values from 2.8056 to 3.3119
+   * - startup
+     - ldo_bias and the start-up chain
+     - startup
+     - met
+     - 91.09 us (at most 100) at ss_hot_low iload=100u sel=1; 10 values from 71.123 to 91.09
+   * - startup
+     - ldo_bias and the start-up chain
+     - peak_startup
+     - met
+     - 1.826 V (at most 1.95) at ss_passives_low iload=100u late=0 sel=1; 30 values from 1.1069 to 1.826
+   * - startup
+     - ldo_bias and the start-up chain
+     - held_off
+     - met
+     - 0.00235986 V (at most 0.2) at ss_cold_high iload=100u late=2 sel=0; 20 values from 0.0015147 to 0.0023599
+   * - step
+     - the whole regulator on a load step
+     - undershoot
+     - missed
+     - 904.353 mV (at most 100) at ss_hot_low sel=0; 5 values from 577.47 to 904.35, 5 outside
+   * - step
+     - the whole regulator on a load step
+     - undershoot_stretch
+     - missed
+     - 904.353 mV (at most 50) at ss_hot_low sel=0; 5 values from 577.47 to 904.35, 5 outside
+   * - step
+     - the whole regulator on a load step
+     - step_overshoot
+     - missed
+     - 381.267 mV (at most 100) at ff_hot_low iend=10m sel=1; 30 values from 30.71 to 381.27, 22 outside
+   * - step
+     - the whole regulator on a load step
+     - peak_step
+     - missed
+     - 2.1177 V (at most 1.95) at ff_hot_low sel=1; 5 values from 1.9854 to 2.1177, 5 outside
+   * - step
+     - the whole regulator on a load step
+     - late_step
+     - met
+     - 0.0969838 mV (at most 10) at ff_passives_high iend=10m sel=1; 30 values from 0.0004686 to 0.096984
+   * - psr
+     - the whole regulator, supply rejection
+     - psr
+     - missed
+     - 29.0738 dB (at least 30) at ff_passives_high iload=30m sel=1; 10 values from 29.074 to 38.248, 2 outside
+   * - psr
+     - the whole regulator, supply rejection
+     - psr_stretch
+     - missed
+     - 29.0738 dB (at least 40) at ff_passives_high iload=30m sel=1; 10 values from 29.074 to 38.248, 10 outside
+
+.. crossings table ends

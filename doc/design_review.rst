@@ -75,7 +75,7 @@ The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43
      - rows phase_margin, phase_margin_schedule_low, phase_margin_schedule_high and phase_margin_boost.
    * - After a release the pass device is shut hard and VOUT falls at the unloaded rate below any threshold, so it dips below nominal.
      - serious
-     - Measured, and not answered: the dip reaches the whole output (1.1 to 1.56 V below nominal) because B slews back at the light-load tail current. The release bench prints the minimum after the peak.
+     - Measured, and not answered: the dip reaches nearly the whole output (1.10 to 1.66 V below nominal) because B slews back at the light-load tail current. The release bench prints the minimum after the peak.
      - row release_dip, open and listed.
    * - Extra DC current in the output cascode branch, as the what-ifs used, swamps the 0.13 uA light-load tail and puts sinks and mirror near 47 times gm1.
      - serious
@@ -95,7 +95,7 @@ The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43
      - rows peak_range, late_range and peak_step.
    * - The boost's own switching moves VOUT by Q/Cc when the tail and the sinks do not move together.
      - serious
-     - Each sink rises by half the tail's boost from one gate line, and the boost ends on a ramp. The tail still runs 1.5 to 2 % above the two sinks, which at 30 mA moves VOUT by 28 to 40 mV, so the row is open.
+     - Each sink rises by half the tail's boost from one gate line, and the boost ends on a ramp. The tail still runs 1.5 to 2.5 % above the two sinks, which at 30 mA moves VOUT by 14.5 to 28.3 mV, so the row is open.
      - row boost_step (boost bench at 0.1 and 30 mA), open and listed.
 
 Changes made during design
@@ -139,6 +139,10 @@ The first cut changed the architecture in the first four places below, and the r
      - serious
      - Each segment's two switches are driven from inverters of high and low threshold, so that a mid-rail comparator opens both.
      - row accuracy at every corner (operating points under mismatch).
+   * - The plan asks for about 1 uA of boost in all at 1 mA. At a tenth of the pass current's 1:1000 share the loop with the boost held on keeps only 29 to 46 degrees at 1 and 30 mA.
+     - serious
+     - The tail boost is about 0.8 times I_load/5000, so about 0.16 uA at 1 mA and 3.4 uA at 30 mA (tt), which holds 45.5 degrees at 1 mA. The undershoot rises from 567 to 691 mV at tt against 1:1000.
+     - row phase_margin_boost; settings table (boost scale).
    * - The replica of A for the parked segments, with its gate on VCN, couples VOUT into both cascode gates and costs 7 to 18 degrees from 1 to 30 mA.
      - minor
      - The replica has a gate bias of its own.

@@ -40,3 +40,11 @@ def test_configuration_holds_every_crossing():
     for name, process, vdd, temp, passives, _ in crossings.CROSSINGS:
         assert f'name = "{name}"' in text
     assert text.startswith('include = ["signoff/ldo.toml"]')
+
+
+def test_a_broken_run_is_found():
+    text = "loop ss_hot_low iload=1m sel=0.0: ngspice: ERROR: fatal error in ngspice\n"
+    assert crossings.BROKEN.search(text)
+    text = "loop ff_hot_low iload=30m: the post of bench loop exited with 1: loopmargin: no crossing\n"
+    assert crossings.BROKEN.search(text)
+    assert not crossings.BROKEN.search(OUTPUT)

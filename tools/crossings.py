@@ -45,6 +45,8 @@ BENCHES = [
 ]
 
 ROW = re.compile(r"^row (\S+), (met|missed) on the schematic: (.*)$")
+# a run that could not give its figures, as signoff sim reports it
+BROKEN = re.compile(r"^\S+ .*: (ngspice: |the post of bench |.*did not finish)", re.M)
 
 
 class CrossingError(RuntimeError):
@@ -105,9 +107,10 @@ def main(argv=None):
                    "--out", os.path.join("build", "crossings", bench)]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output = result.stdout + result.stderr
-        if result.returncode != 0 or "SIGNOFF ERROR" in output:
+        # a missed row makes signoff sim exit 1, which is a result here
+        if result.returncode not in (0, 1) or "SIGNOFF ERROR" in output or BROKEN.search(output):
             print(output, file=sys.stderr)
-            raise CrossingError(f"{bench}: signoff sim failed")
+            raise CrossingError(f"{bench}: signoff sim could not run every case")
         results.append((bench, blocks, rows(output)))
         for name, verdict, detail in results[-1][2]:
             print(f"{bench}: {name} {verdict}: {detail}", flush=True)
