@@ -70,10 +70,10 @@ Boost too strong for the loop
    At I_load/1000 the boost held on left 29 to 46 degrees at 1 and 30 mA (scratch), and at 1:3000 44.2 degrees at 1 mA (settings sweep). At 1:5000 the boosted loop holds 45.5 degrees at 1 mA (sign-off run) and 40.8 degrees at 10 mA and ff_hot, which is outside the rows' points (scratch). The stronger settings would give 567 and 666 mV of undershoot against 691 mV at tt (settings sweep).
 
 Boost moves the output at rest
-   The tail boost runs 1.5 to 2.5 % above the two sinks, so while it is on about 0.1 uA at 30 mA lands at B. Fired at rest by a charge pulse into the detector's input, the boost moves VOUT by 4.2 to 6.1 mV at 0.1 mA and 14.5 to 28.3 mV at 30 mA (sign-off run, row boost_step open).
+   The tail boost runs 1.5 to 2.5 % above the two sinks, so while it is on about 0.1 uA at 30 mA lands at B. Fired at rest by a charge pulse into the detector's input, the boost moves VOUT by 4.2 to 6.1 mV at 0.1 mA and 14.5 to 28.4 mV at 30 mA (sign-off run, row boost_step open).
 
 Settings sweep
-   Each line below changes one setting of the committed design. At tt it runs the step in the 1.1 V range, the release in the 1.8 V range, the loop in the 1.1 V range at 0.1, 1, 10 and 30 mA and held in the larger state just below each switch point, and the loop with the boost held on at 1 and 30 mA (settings sweep, two runs on 2026-12-22, the moved switch points in the second). The first line is the committed design, and its figures agree with the sign-off run at tt.
+   Each line below changes one setting of the committed design. At tt it runs the step in the 1.1 V range, the release in the 1.8 V range, the loop in the 1.1 V range at 0.1, 1, 10 and 30 mA and held in the larger state just below each switch point, and the loop with the boost held on at 1 and 30 mA (settings sweep of 2026-12-23). The first line is the committed design, and its figures agree with the sign-off run at tt.
 
 .. list-table::
    :header-rows: 1
@@ -90,163 +90,163 @@ Settings sweep
    * - B
      - Cc 1.18/0.8/0.5 pF, C_B 1.5 pF, points 0.15 and 0.3 mA, booster on
      - 691
-     - 170
-     - 2.420
-     - 1563
+     - 417
+     - 2.391
+     - 1495
      - 0.01
-     - 53.7 (iload=140u segs=2)
+     - 53.6 (iload=140u segs=2)
      - 45.5 (iload=1m boost=1)
    * - B
      - Cc 0.5 pF fixed
-     - 1026
-     - 176
-     - 2.421
+     - 1025
+     - 430
+     - 2.391
      - 1804
      - 0.02
-     - 58.5 (iload=1m)
-     - 45.5 (iload=1m boost=1)
+     - 58.4 (iload=1m)
+     - 45.4 (iload=1m boost=1)
    * - B
      - Cc 1.48/0.88/0.5 pF
      - 601
-     - 169
-     - 2.420
-     - 1200
+     - 415
+     - 2.390
+     - 1109
      - 0.01
      - 43.1 (iload=140u segs=2)
      - 45.5 (iload=1m boost=1)
    * - B
      - C_B 1.0 pF
      - 481
-     - 168
-     - 2.317
-     - 1445
+     - 417
+     - 2.288
+     - 1293
      - 0.01
      - 43.8 (iload=140u segs=2)
      - 41.5 (iload=1m boost=1)
    * - B
      - C_B 0.5 pF
-     - 386
-     - 92
-     - 2.196
-     - 1423
+     - 346
+     - 419
+     - 2.168
+     - 947
      - 0.01
      - 26.3 (iload=140u segs=2)
      - 31.3 (iload=1m boost=1)
    * - B
      - switch points 0.075 and 0.15 mA
      - 901
-     - 172
-     - 2.421
-     - 1566
-     - 0.02
+     - 423
+     - 2.391
+     - 1506
+     - 0.01
      - 58.5 (iload=1m)
-     - 45.5 (iload=1m boost=1)
+     - 45.4 (iload=1m boost=1)
    * - B
      - switch points 0.3 and 0.6 mA
      - 628
-     - 169
-     - 2.420
-     - 1561
+     - 416
+     - 2.391
+     - 1487
      - 0.01
      - 38.9 (iload=280u segs=2)
      - 45.5 (iload=1m boost=1)
    * - B
      - hysteresis about 40 %
      - 678
-     - 169
-     - 2.420
-     - 1563
+     - 417
+     - 2.391
+     - 1494
      - 0.01
      - 53.7 (iload=140u segs=2)
      - 45.5 (iload=1m boost=1)
    * - B
      - output cascode 40/1 on VCN, no booster
      - 717
-     - 170
-     - 2.436
-     - 1607
+     - 417
+     - 2.405
+     - 1546
      - 0.01
      - 48.2 (iload=140u segs=2)
      - 37.3 (iload=1m boost=1)
    * - A
      - no boost (IPASS slice 1:33000)
      - 895
-     - 204
-     - 2.427
-     - 1517
+     - 473
+     - 2.395
+     - 1387
      - 0.02
-     - 53.7 (iload=140u segs=2)
+     - 53.6 (iload=140u segs=2)
      - 54.4 (iload=1m boost=1)
    * - A
      - boost scale 1:3000
      - 666
-     - 169
-     - 2.419
-     - 1574
+     - 416
+     - 2.389
+     - 1516
      - 0.01
-     - 53.7 (iload=140u segs=2)
+     - 53.6 (iload=140u segs=2)
      - 44.2 (iload=1m boost=1)
    * - A
      - boost scale 1:1000
      - 567
-     - 169
-     - 2.412
-     - 1626
+     - 415
+     - 2.384
+     - 1597
      - 0.01
      - 53.6 (iload=140u segs=2)
      - 33.5 (iload=1m boost=1)
    * - A
      - hold about 0.5 us
-     - 756
-     - 198
-     - 2.420
-     - 1528
+     - 757
+     - 465
+     - 2.391
+     - 1461
      - 0.02
-     - 53.7 (iload=140u segs=2)
+     - 53.6 (iload=140u segs=2)
      - 45.5 (iload=1m boost=1)
    * - A
      - hold about 2 us
      - 691
-     - 169
-     - 2.420
-     - 1578
+     - 415
+     - 2.391
+     - 1496
      - 0.01
-     - 53.7 (iload=140u segs=2)
+     - 53.6 (iload=140u segs=2)
      - 45.5 (iload=1m boost=1)
    * - A
      - Cs 0.6 pF, threshold near 1.6 V/us
      - 694
-     - 170
-     - 2.430
-     - 1562
+     - 418
+     - 2.398
+     - 1482
      - 0.01
      - 53.6 (iload=140u segs=2)
      - 45.5 (iload=1m boost=1)
    * - A
      - Cs 1.2 pF, threshold near 0.8 V/us
      - 691
-     - 169
-     - 2.405
-     - 1560
+     - 416
+     - 2.378
+     - 1504
      - 0.01
      - 53.7 (iload=140u segs=2)
      - 45.5 (iload=1m boost=1)
    * - A
      - replica low-pass 1 us
-     - 836
-     - 176
-     - 2.524
-     - 1485
-     - 0.02
+     - 693
+     - 393
+     - 2.466
+     - 1310
+     - 0.01
      - 53.7 (iload=140u segs=2)
      - 45.4 (iload=1m boost=1)
    * - A
      - replica low-pass 4 us
      - 690
-     - 159
-     - 2.364
-     - 1142
-     - 0.09
+     - 272
+     - 2.349
+     - 1484
+     - 0.07
      - 53.6 (iload=140u segs=2)
      - 45.5 (iload=1m boost=1)
 
@@ -254,13 +254,13 @@ Records toward the undershoot row
    The row stays open at 664 to 813 mV (sign-off run). The records, all at tt unless named:
 
    1. Route B alone, first setting: C_B 0.5 pF, Cc 0.25 pF fixed with 0.12 and 0.2 pF segments, booster on. Undershoot 819 mV at tt (scratch), but the output rails after the step and the function row fails at every corner but ff_hot.
-   2. Route B with C_B kept at 1.5 pF and Cc of 1.18, 0.8 and 0.5 pF. Undershoot 895, 862 and 994 mV at the three corners with the boost off (scratch), 1026 mV with the segments removed (settings sweep).
+   2. Route B with C_B kept at 1.5 pF and Cc of 1.18, 0.8 and 0.5 pF. Undershoot 895, 862 and 994 mV at the three corners with the boost off (scratch), 1025 mV with the segments removed (settings sweep).
    3. Route A added at three boost scales: 567, 666 and 691 mV at 1:1000, 1:3000 and 1:5000 (settings sweep). Only the last holds 45 degrees with the boost on, so it stands.
 
    Every setting that lowers the undershoot further in the sweep (a smaller C_B, larger segments, a stronger boost) costs the margin below 45 degrees somewhere. The light-load crossover is now about 0.9 MHz at 53 degrees or more against the first cut's 0.37 MHz, which is as far as the margin allows, and the estimate of the plan (a 10 MHz loop from 0.1 mA) is out of reach with this pass device and buffer. The records and this analysis are offered for out-of-reach.
 
 Release and overshoot
-   After a 30 to 0.1 mA release the pass device is shut hard (PG at the battery), B rises to about 2.3 V, and the amplifier brings it back at its light-load tail of about 0.1 uA, which takes about 20 us. The output, discharged by the 0.1 mA load at 0.5 V/us, falls below any detector threshold and reaches 0 to 0.14 V before the loop catches it (rows release_dip, late_release and peak_release open, sign-off run). The late window, 30 us after the release, still holds the end of that recovery rather than an oscillation. A larger fixed tail (0.27 uA) left the dip unchanged and cost 9 degrees at 1 mA (scratch). A slower replica low-pass (4 us) eased the release to 2.364 V and 1142 mV (settings sweep) but not enough. The overshoot after the dip of a load step, up to 416 mV above nominal (10 mA step, 1.8 V range, ff_hot), and the 1.8 V range's peak of 1.98 to 2.18 V (row peak_step) stay open too (sign-off run).
+   After a 30 to 0.1 mA release the pass device is shut hard (PG at the battery), B rises to about 2.3 V, and the amplifier brings it back at its light-load tail of about 0.1 uA, which takes about 20 us. The output, discharged by the 0.1 mA load at 0.5 V/us, falls below any detector threshold and reaches 0 to 0.22 V before the loop catches it (rows release_dip and peak_release open, sign-off run). The late window, 30 us after the release, still holds the end of that recovery (2.5 to 6.2 mV peak-to-peak) rather than an oscillation. A larger fixed tail (0.27 uA) left the dip unchanged and cost 9 degrees at 1 mA (scratch). A slower replica low-pass (4 us) eased the release peak to 2.349 V and the overshoot after a step from 417 to 272 mV (settings sweep), but not enough for either row. The overshoot after the dip of a load step, up to 819 mV above nominal (30 mA step, 1.8 V range, ff_hot), and the 1.8 V range's peak of 2.10 to 2.62 V (row peak_step) stay open too (sign-off run).
 
 First cut
    The first cut's records follow unchanged. They were taken with C_B at 1.5 pF, Cc at 0.5 pF, a 7 mm pass device and no schedule or detector.
@@ -393,7 +393,7 @@ Testbench
 Supply rejection
 ----------------
 
-In the first cut the error entered at the amplifier's input. A node-by-node AC run at tt showed 1 mV/V of ripple on the soft-start node, coupled from the tail through the input device's gate, and FB sitting 11 mV/V from the reference from the amplifier's own supply asymmetry. The soft start moved from 1 MOhm and 5 pF to 250 kOhm and 20 pF, which gained 0.5 dB. Part of the remainder is TRK ripple, which the sinks' slower gate now carries with a phase lag. With the wider pass device and follower, the amplifier has its gain at ss_cold and the rejection is 31.0 dB worst (ff_hot, 1.8 V range) against 21.7 dB in the first cut (sign-off run). The resistor on the tracking sinks' gate trades rejection against the overshoot after a step: at 55 kOhm the crossing of ff devices with high passives read 29.1 dB, at 35 kOhm 30.8 dB (scratch), and 100 kOhm misses the row at ff_hot itself (29.7 dB, scratch).
+In the first cut the error entered at the amplifier's input. A node-by-node AC run at tt showed 1 mV/V of ripple on the soft-start node, coupled from the tail through the input device's gate, and FB sitting 11 mV/V from the reference from the amplifier's own supply asymmetry. The soft start moved from 1 MOhm and 5 pF to 250 kOhm and 20 pF, which gained 0.5 dB. Part of the remainder is TRK ripple, which the sinks' slower gate now carries with a phase lag. With the wider pass device and follower, the amplifier has its gain at ss_cold and the rejection is 32.6 dB worst (ss_cold, 1.8 V range) against 21.7 dB in the first cut (sign-off run). The resistor on the tracking sinks' gate trades rejection against the overshoot after a step: at 55 kOhm the crossing of ff devices with high passives read 29.1 dB, at 35 kOhm 30.8 dB (scratch), and 100 kOhm misses the row at ff_hot itself (29.7 dB, scratch).
 
 Block benches
 -------------
@@ -409,12 +409,14 @@ Each block was first benched alone at tt with plain ngspice decks that are kept 
 Corners
 -------
 
-Every locked row and every row of the project's own was run at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt for accuracy, ea_offset and the detector's thresholds (sign-off run of 2026-12-22, figures in the README's results table). The locked rows that the first cut met are still met. Three rows now hold little margin: the start-up time (92.6 us at ss_cold in the 1.8 V range against 100 us), the supply rejection (31.0 dB at ff_hot in the 1.8 V range against 30 dB) and the margin with the boost held on (45.5 degrees at tt, 1 mA, 1.1 V range). The undershoot and the project's rows for the release, the overshoot after the dip, the headroom, the boost's own step and the detector's timing are open, and signoff/pending lists each with its figure.
+Every locked row and every row of the project's own was run at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt for accuracy, ea_offset and the detector's thresholds (sign-off run of 2026-12-22, figures in the README's results table). The locked rows that the first cut met are still met. Three rows now hold little margin: the start-up time (92.6 us at ss_cold in the 1.8 V range against 100 us), the supply rejection (32.6 dB at ss_cold in the 1.8 V range against 30 dB, 30.8 dB at the crossing of ff devices with high passives) and the margin with the boost held on (45.5 degrees at tt, 1 mA, 1.1 V range). The undershoot and the project's rows for the release, the overshoot after the dip, the headroom, the boost's own step and the detector's timing are open, and signoff/pending lists each with its figure.
 
 Mismatch reaches the regulated output through the amplifier (5.9 mV worst of 60 samples, alone), the divider and the schedule's segments. The segments carry no DC current, and their switches open before they close, so the schedule adds no offset of its own: the accuracy row reads 0.99 % worst over 120 samples, against 0.93 % in the first cut. The detector's threshold under mismatch is held by rows slew_quiet and slew_fires.
 
 Crossings
 ---------
+
+The crossings add five corners inside the specification's ranges to the lock's three: slow and cold at 3.3 V, slow and hot at 2.8 V, fast and hot at 2.8 V, fast devices with high resistors and capacitors, and slow devices with low ones. Each block's shortest bench ran there once, outside CI, with its rows' mismatch samples, and the table below is signoff's own verdict on each row. The locked rows that the three corners meet are met at the crossings too. The supply rejection was the first to fall: with 55 kOhm on the tracking sinks' gate it read 29.1 dB with fast devices against high passives, so the resistor went back to 35 kOhm, and the row now reads 30.5 dB worst (slow and hot, 1.8 V range). The margin with the boost held on falls to 40.2 degrees at 1 mA in the 1.1 V range with slow devices against low passives, which no lock corner shows. It is listed in signoff/pending rather than mended, because a weaker boost gives back undershoot that the main row needs. The undershoot reaches 578 to 905 mV there, and the overshoot rows are open as at the lock's corners.
 
 .. crossings table begins
 
@@ -448,27 +450,27 @@ Each line is signoff's own verdict on a row over the crossings that its bench ra
      - ldo_divider and the whole loop, under mismatch
      - accuracy
      - met
-     - 1.0772 % (at most 3) at ss_hot_low iload=30m sel=0 sample 11; 600 values from 2.3957e-05 to 1.0772
+     - 1.0772 % (at most 3) at ss_hot_low iload=30m sel=0 sample 11; 600 values from 2.3956e-05 to 1.0772
    * - loop
      - ldo_buf, ldo_sched and the loop
      - phase_margin
      - met
-     - 56.09 deg (at least 45) at ss_passives_low iload=1m sel=0; 40 values from 56.09 to 75.8
+     - 56.07 deg (at least 45) at ss_passives_low iload=1m sel=0; 40 values from 56.07 to 75.79
    * - loop
      - ldo_buf, ldo_sched and the loop
      - phase_margin_schedule_low
      - met
-     - 51.65 deg (at least 45) at ss_passives_low iload=140u segs=2 sel=0; 20 values from 51.65 to 71.66
+     - 51.64 deg (at least 45) at ss_passives_low iload=140u segs=2 sel=0; 20 values from 51.64 to 71.64
    * - loop
      - ldo_buf, ldo_sched and the loop
      - phase_margin_schedule_high
      - met
-     - 54.13 deg (at least 45) at ss_passives_low iload=280u segs=1 sel=0; 20 values from 54.13 to 75.33
+     - 54.11 deg (at least 45) at ss_passives_low iload=280u segs=1 sel=0; 20 values from 54.11 to 75.31
    * - loop
      - ldo_buf, ldo_sched and the loop
      - phase_margin_boost
      - missed
-     - 40.19 deg (at least 45) at ss_passives_low boost=1 iload=1m sel=0; 30 values from 40.19 to 74.42, 1 outside
+     - 40.16 deg (at least 45) at ss_passives_low boost=1 iload=1m sel=0; 30 values from 40.16 to 74.41, 1 outside
    * - threshold
      - ldo_slew
      - slew_quiet
@@ -493,41 +495,41 @@ Each line is signoff's own verdict on a row over the crossings that its bench ra
      - ldo_bias and the start-up chain
      - held_off
      - met
-     - 0.00235986 V (at most 0.2) at ss_cold_high iload=100u late=2 sel=0; 20 values from 0.0015147 to 0.0023599
+     - 0.00235982 V (at most 0.2) at ss_cold_high iload=100u late=2 sel=0; 20 values from 0.0015147 to 0.0023598
    * - step
      - the whole regulator on a load step
      - undershoot
      - missed
-     - 904.353 mV (at most 100) at ss_hot_low sel=0; 5 values from 577.47 to 904.35, 5 outside
+     - 904.585 mV (at most 100) at ss_hot_low sel=0; 5 values from 577.56 to 904.59, 5 outside
    * - step
      - the whole regulator on a load step
      - undershoot_stretch
      - missed
-     - 904.353 mV (at most 50) at ss_hot_low sel=0; 5 values from 577.47 to 904.35, 5 outside
+     - 904.585 mV (at most 50) at ss_hot_low sel=0; 5 values from 577.56 to 904.59, 5 outside
    * - step
      - the whole regulator on a load step
      - step_overshoot
      - missed
-     - 381.267 mV (at most 100) at ff_hot_low iend=10m sel=1; 30 values from 30.71 to 381.27, 22 outside
+     - 752.689 mV (at most 100) at ff_hot_low iend=30m sel=0; 30 values from 33.299 to 752.69, 23 outside
    * - step
      - the whole regulator on a load step
      - peak_step
      - missed
-     - 2.1177 V (at most 1.95) at ff_hot_low sel=1; 5 values from 1.9854 to 2.1177, 5 outside
+     - 2.52248 V (at most 1.95) at ss_passives_low sel=1; 5 values from 2.124 to 2.5225, 5 outside
    * - step
      - the whole regulator on a load step
      - late_step
      - met
-     - 0.0969838 mV (at most 10) at ff_passives_high iend=10m sel=1; 30 values from 0.0004686 to 0.096984
+     - 0.0913612 mV (at most 10) at ff_passives_high iend=10m sel=1; 30 values from 0.00048178 to 0.091361
    * - psr
      - the whole regulator, supply rejection
      - psr
-     - missed
-     - 29.0738 dB (at least 30) at ff_passives_high iload=30m sel=1; 10 values from 29.074 to 38.248, 2 outside
+     - met
+     - 30.4662 dB (at least 30) at ss_hot_low iload=30m sel=1; 10 values from 30.466 to 39.201
    * - psr
      - the whole regulator, supply rejection
      - psr_stretch
      - missed
-     - 29.0738 dB (at least 40) at ff_passives_high iload=30m sel=1; 10 values from 29.074 to 38.248, 10 outside
+     - 30.4662 dB (at least 40) at ss_hot_low iload=30m sel=1; 10 values from 30.466 to 39.201, 10 outside
 
 .. crossings table ends

@@ -32,8 +32,8 @@ All figures are from the schematic (no block is drawn yet), at the corners of th
 | undershoot, 0.1 to 30 mA in 1 us, 1.1 V | 100 mV | 664 to 813 mV | ff_hot | open |
 | accuracy, both ranges, 0.1 and 30 mA | 3 % | 0.99 % worst sample | tt, 30 mA | met |
 | load_regulation, 1.8 V | 10 mV | 0.92 to 1.08 mV | ss_cold | met |
-| psr at 50 kHz and 30 mA | 30 dB min | 31.0 to 36.5 dB | ff_hot, 1.8 V | met |
-| range_change, 1.1 to 1.8 V within 1 % | 100 us | 5.1 to 5.6 us | ff_hot | met |
+| psr at 50 kHz and 30 mA | 30 dB min | 32.6 to 37.9 dB | ss_cold, 1.8 V | met |
+| range_change, 1.1 to 1.8 V within 1 % | 100 us | 5.1 to 5.7 us | ff_hot | met |
 | ground_current at 0.1 mA | 100 uA | 55.7 to 59.6 uA | tt, 1.8 V | met |
 | startup, within 3 % after a 10 us ramp | 100 us | 67.3 to 92.6 us | ss_cold, 1.8 V | met |
 | model_agreement | 15 % | | | not built |
@@ -41,27 +41,27 @@ All figures are from the schematic (no block is drawn yet), at the corners of th
 | held_off, output while IBIAS or VREF is missing | 0.2 V | 2.1 mV | tt | met |
 | peak_range, both directions at 1 and 30 mA | 1.95 V | 1.80 to 1.87 V | ff_hot | met |
 | late_range, last 5 us of a range change | 10 mV | 0 mV | | met |
-| peak_release, 30 to 0.1 mA in 1 us, 1.8 V | 1.95 V | 2.37 to 2.56 V | ff_hot | open |
-| release_dip, below nominal after the peak | 100 mV | 1099 to 1664 mV | ff_hot, 1.8 V | open |
-| late_release, last 5 us after a release | 10 mV | 7.9 to 13.2 mV | ss_cold, 1.8 V | open |
-| step_overshoot, above nominal after the dip, steps to 1, 10 and 30 mA | 100 mV | 34 to 416 mV | ff_hot, 10 mA, 1.8 V | open |
-| peak_step, 0.1 to 30 mA, 1.8 V | 1.95 V | 1.98 to 2.18 V | ff_hot | open |
-| late_step, last 5 us after a load step | 10 mV | under 0.04 mV | | met |
-| phase_margin_schedule_low, 0.14 mA in either state | 45 deg min | 53.3 to 70.3 deg | ff_hot | met |
-| phase_margin_schedule_high, 0.28 mA in either state | 45 deg min | 56.4 to 73.6 deg | tt | met |
+| peak_release, 30 to 0.1 mA in 1 us, 1.8 V | 1.95 V | 2.34 to 2.51 V | ff_hot | open |
+| release_dip, below nominal after the peak | 100 mV | 1098 to 1582 mV | ff_hot, 1.8 V | open |
+| late_release, last 5 us after a release | 10 mV | 2.5 to 6.2 mV | ss_cold, 1.8 V | met |
+| step_overshoot, above nominal after the dip, steps to 1, 10 and 30 mA | 100 mV | 38 to 819 mV | ff_hot, 30 mA, 1.8 V | open |
+| peak_step, 0.1 to 30 mA, 1.8 V | 1.95 V | 2.10 to 2.62 V | ff_hot | open |
+| late_step, last 5 us after a load step | 10 mV | under 0.05 mV | | met |
+| phase_margin_schedule_low, 0.14 mA in either state | 45 deg min | 53.2 to 70.3 deg | ff_hot | met |
+| phase_margin_schedule_high, 0.28 mA in either state | 45 deg min | 56.3 to 73.6 deg | tt | met |
 | phase_margin_boost, boost held on at 0.1, 1 and 30 mA | 45 deg min | 45.5 to 72.1 deg | tt, 1 mA, 1.1 V | met |
 | ea_offset, amplifier alone | 15 mV | 5.9 mV worst sample | tt | met |
 | headroom, B above A at 30 mA | 0.35 V min | 0.209 to 1.197 V | ss_cold, 1.8 V | open |
 | ea_gain, amplifier's gain at 30 mA | 60 dB min | 60.8 to 84.9 dB | ss_cold, 1.8 V | met |
-| boost_step, output step from a boost at rest | 10 mV | 4.2 to 28.3 mV | ff_hot, 30 mA | open |
-| late_boost, last 5 us after a boost at rest | 10 mV | 0.06 to 2.5 mV | tt | met |
+| boost_step, output step from a boost at rest | 10 mV | 4.2 to 28.4 mV | ff_hot, 30 mA | open |
+| late_boost, last 5 us after a boost at rest | 10 mV | 0.07 to 4.9 mV | tt | met |
 | slew_quiet, detector off at 0.5 V/us | 0.5 V | under 0.1 uV on its switch line | | met |
 | slew_fires, detector on at 3 V/us | 1.5 V min | 3.01 V | | met |
 | slew_timing, edge to half the boost | 20 ns | 28 to 55 ns | ff_hot, 30 mA | open |
 
 ![VOUT through the function bench at tt](doc/function.png)
 
-The plot is VOUT through the function bench at tt on the schematic, written by `tools/plot_function.py` from `make sim` (power-up at 1.1 V, 30 mA at 110 us, 1 mA at 150 us, 1.8 V at 190 us, 30 mA at 250 us, 0.1 mA at 290 us, 1.1 V at 340 us). Every settled point is within 0.081 %, but the 30 mA step at 110 us dips the output and then sends it to 2.95 V before the loop recovers, the step at 250 us dips the 1.8 V range to 1.3 V, and the release at 290 us collapses the output to about 0.2 V. The step bench, which starts from an operating point rather than from power-up, sees a smaller overshoot of the same step (170 mV at tt), so the overshoot depends on the state that the replica's tracking has reached.
+The plot is VOUT through the function bench at tt on the schematic, written by `tools/plot_function.py` from `make sim` (power-up at 1.1 V, 30 mA at 110 us, 1 mA at 150 us, 1.8 V at 190 us, 30 mA at 250 us, 0.1 mA at 290 us, 1.1 V at 340 us). Every settled point is within 0.081 %, but the 30 mA step at 110 us takes the output down to 0.04 V and then up to 2.96 V before the loop recovers, the step at 250 us dips the 1.8 V range to 1.32 V, and the release at 290 us peaks at 2.39 V and then lets the output fall to 0.31 V. The step bench, which starts from an operating point rather than from power-up, sees a smaller overshoot of the same step (417 mV at tt), so the overshoot depends on the state that the replica's tracking has reached.
 
 The undershoot is the main figure of the regulator and is not met. Scheduling Cc with the pass current and boosting the amplifier on a fast slope brought it from 1.48 to 1.79 V in the first cut to 0.66 to 0.81 V, and every setting that goes lower costs the loop its 45 degrees somewhere. The design notes give the settings sweep and the records. The release still shuts the pass device hard and lets the output fall, which is the largest open fault after the undershoot. The phase margin is taken with Tian's probe in the wire from the buffer to the pass gates, which every loop crosses (see the design review).
 
