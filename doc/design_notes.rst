@@ -409,7 +409,7 @@ Each block was first benched alone at tt with plain ngspice decks that are kept 
 Corners
 -------
 
-Every locked row and every row of the project's own was run at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt for accuracy, ea_offset and the detector's thresholds (sign-off run of 2026-12-22, figures in the README's results table). The locked rows that the first cut met are still met. Three rows now hold little margin: the start-up time (92.6 us at ss_cold in the 1.8 V range against 100 us), the supply rejection (32.6 dB at ss_cold in the 1.8 V range against 30 dB, 30.8 dB at the crossing of ff devices with high passives) and the margin with the boost held on (45.5 degrees at tt, 1 mA, 1.1 V range). The undershoot and the project's rows for the release, the overshoot after the dip, the headroom, the boost's own step and the detector's timing are open, and signoff/pending lists each with its figure.
+Every locked row and every row of the project's own was run at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt for accuracy, ea_offset and the detector's thresholds (sign-off run of 2026-12-23, figures in the README's results table). The locked rows that the first cut met are still met. Three rows now hold little margin: the start-up time (92.6 us at ss_cold in the 1.8 V range against 100 us), the supply rejection (32.6 dB at ss_cold in the 1.8 V range against 30 dB, 30.8 dB at the crossing of ff devices with high passives) and the margin with the boost held on (45.5 degrees at tt, 1 mA, 1.1 V range). The undershoot and the project's rows for the release, the overshoot after the dip, the headroom, the boost's own step and the detector's timing are open, and signoff/pending lists each with its figure.
 
 Mismatch reaches the regulated output through the amplifier (5.9 mV worst of 60 samples, alone), the divider and the schedule's segments. The segments carry no DC current, and their switches open before they close, so the schedule adds no offset of its own: the accuracy row reads 0.99 % worst over 120 samples, against 0.93 % in the first cut. The detector's threshold under mismatch is held by rows slew_quiet and slew_fires.
 

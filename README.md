@@ -22,7 +22,7 @@ A folded-cascode error amplifier with a PMOS input pair drives a PMOS source fol
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), at the corners of the lock: tt (3.0 V, 27 C), ss_cold (ss, 2.8 V, 0 C, high resistors and capacitors) and ff_hot (ff, 3.3 V, 85 C, low). They come from the run `signoff run signoff/ldo.toml` of 2026-12-22 on the committed netlists, whose rows below met or missed as shown. Mismatch rows ran 30 fixed-seed samples at tt. The rows under the line are the project's own.
+All figures are from the schematic (no block is drawn yet), at the corners of the lock: tt (3.0 V, 27 C), ss_cold (ss, 2.8 V, 0 C, high resistors and capacitors) and ff_hot (ff, 3.3 V, 85 C, low). They come from the run `signoff run signoff/ldo.toml` of 2026-12-23 on the committed netlists, whose rows below met or missed as shown. Mismatch rows ran 30 fixed-seed samples at tt. The rows under the line are the project's own.
 
 | row | limit | over the corners | worst at | status |
 |---|---|---|---|---|
