@@ -21,7 +21,7 @@ Replica of A on VCN
    The first arep was a follower with its gate on VCN, the cascodes' bias. The parked segments then coupled VOUT through its gate into both cascode gates, which cost 7 to 18 degrees from 1 to 30 mA (scratch). arep has a gate bias of its own.
 
 Comparator resting mid-rail
-   In an operating point under mismatch at 30 mA, a comparator of the schedule balanced at 1.26 V, half-opened both switches of its segment and fed 0.13 uA from arep into A. That matched the light-load tail and held the output at 0 V in 24 of 120 samples (scratch). The two switches of each segment are now driven from inverters of high and low threshold, so a comparator resting mid-rail opens both, and every sample regulates.
+   In an operating point under mismatch at 30 mA, a comparator of the schedule balanced at 1.26 V, half-opened both switches of its segment and fed 0.13 uA from arep into A. That matched the light-load tail and held the output at 0 V in some samples at tt and ff_hot, at 30 mA in both ranges (worst error 99.9 %, scratch). The two switches of each segment are now driven from inverters of high and low threshold, so a comparator resting mid-rail opens both, and every sample regulates.
 
 C_B kept
    The plan removes C_B. With C_B at 0.5 pF and the light-load Cc near 0.57 pF, the tracking currents raced B through the 30 mA step: the sinks at A led the amplifier's return, B fell to 0.09 V, the output rose to the battery and then, with the pass device off and the light-load tail left to slew B, stayed near 0 V for 25 us. The function row read 11 % at tt and 99 % at ss_cold (scratch). With C_B at 1 pF it still read 7.7 % at ss_cold. C_B stays at 1.5 pF and Cc is raised instead. The tracking sinks see TRK through 35 kOhm rather than 27, which cut the overshoot after a 30 mA step in the 1.1 V range from 0.38 to 1.06 V to 0.27 to 0.82 V (scratch). 55 kOhm cut it to 0.11 to 0.36 V, but left 29.1 dB of supply rejection at the crossing of ff devices with high passives (crossings run), and 35 kOhm is what that crossing allows. With no C_B at all, 0.25 pF of Cc gave 63 degrees at 0.1 mA but 21 to 51 degrees above 0.2 mA (scratch, booster before its damping).
