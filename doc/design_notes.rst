@@ -12,7 +12,7 @@ Route B, Cc scheduled by the pass current
    Cc is a fixed 0.5 pF and two segments of 0.3 and 0.38 pF (ldo_core). A segment's lower plate sits on A at light load and moves to arep, a low-impedance replica of A, as the pass current rises, so the path carries 1.18 pF below 0.15 mA, 0.8 pF up to 0.3 mA and 0.5 pF above. The schedule (ldo_sched) takes I_load/500 from an unfiltered slice on PG and compares four and two copies of it against a 1 uA unit, with 0.2 uA more while the segment is on, which gives about 20 % of hysteresis. The switch points come from the margin: the larger state holds 53 degrees or more just below each point at every corner (sign-off run), while the points at 0.3 and 0.6 mA left 38.9 degrees at 0.28 mA in the largest state (settings sweep). The output cascode is regulated by a booster of 2 uA (ldo_ea). It holds A at a_ref, a quarter-scale copy of the feedback-side fold node whose sinks follow the folding and tracking sinks, so both fold nodes sit at the same voltage from 0.1 to 30 mA.
 
 Booster rang with Cc
-   The first booster was a PMOS pair with a mirror load, an integrator on the cascode gate. With Cc near 0.8 pF it rang with the pole of Cc at A near 12 MHz: A moved 4 dB more than VOUT there and the margin fell from 70 degrees at 0.4 mA to -25 at 1 mA (scratch). A series 77 kOhm and 2 pF on the booster's output makes it proportional, with a gain near 2, above 1 MHz, which damps the pair. With it the margin rose everywhere against the plain cascode, from 56 to 71 degrees at 0.1 mA and from 50 to 61 at 1 mA (scratch).
+   The first booster was a PMOS pair with a mirror load, an integrator on the cascode gate. With Cc near 0.8 pF it rang with the pole of Cc at A near 12 MHz: A moved 4 dB more than VOUT there and the margin fell from 70 degrees at 0.4 mA to -25 at 1 mA (scratch). A series 77 kOhm and 2 pF on the booster's output makes it proportional, with a gain near 2, above 1 MHz, which damps the pair. With it the margin rose everywhere against the plain cascode with the same Cc and C_B, from 56 to 62 degrees at 0.1 mA and from 50 to 59 at 1 mA (scratch).
 
 A_ref off the fold node
    Referred to a fixed 1 uA copy, A sat up to 60 mV away from fold_fb at full load, the sinks then carried different currents through their output conductance, and the amplifier's offset rose to 11.3 mV (scratch). The copy's sinks now follow the folding sink and the tracking sink, and the offset is back to 5.9 mV (sign-off run).
@@ -24,7 +24,7 @@ Comparator resting mid-rail
    In an operating point under mismatch at 30 mA, a comparator of the schedule balanced at 1.26 V, half-opened both switches of its segment and fed 0.13 uA from arep into A. That matched the light-load tail and held the output at 0 V in some samples at tt and ff_hot, at 30 mA in both ranges (worst error 99.9 %, scratch). The two switches of each segment are now driven from inverters of high and low threshold, so a comparator resting mid-rail opens both, and every sample regulates.
 
 C_B kept
-   The plan removes C_B. With C_B at 0.5 pF and the light-load Cc near 0.57 pF, the tracking currents raced B through the 30 mA step: the sinks at A led the amplifier's return, B fell to 0.09 V, the output rose to the battery and then, with the pass device off and the light-load tail left to slew B, stayed near 0 V for 25 us. The function row read 11 % at tt and 99 % at ss_cold (scratch). With C_B at 1 pF it still read 7.7 % at ss_cold. C_B stays at 1.5 pF and Cc is raised instead. The tracking sinks see TRK through 35 kOhm rather than 27, which cut the overshoot after a 30 mA step in the 1.1 V range from 0.38 to 1.06 V to 0.27 to 0.82 V (scratch). 55 kOhm cut it to 0.11 to 0.36 V, but left 29.1 dB of supply rejection at the crossing of ff devices with high passives (crossings run), and 35 kOhm is what that crossing allows. With no C_B at all, 0.25 pF of Cc gave 63 degrees at 0.1 mA but 21 to 51 degrees above 0.2 mA (scratch, booster before its damping).
+   The plan removes C_B. With C_B at 0.5 pF and the light-load Cc near 0.57 pF, the tracking currents raced B through the 30 mA step: the sinks at A led the amplifier's return, B fell to 0.09 V, the output rose to the battery and then, with the pass device off and the light-load tail left to slew B, stayed near 0 V for 25 us. The function row read 11 % at tt and 99 % at ss_cold (scratch). With C_B at 1 pF it still read 7.7 % at ss_cold. C_B stays at 1.5 pF and Cc is raised instead. The tracking sinks see TRK through 35 kOhm rather than 27, which cut the overshoot after a 30 mA step in the 1.1 V range from 0.38 to 1.08 V to 0.27 to 0.82 V over the three corners (scratch). 55 kOhm cut it to 0.17 V at tt (settings sweep before the change), but left 29.1 dB of supply rejection at the crossing of ff devices with high passives (crossings run), and 35 kOhm is what that crossing allows. With no C_B at all, 0.25 pF of Cc gave 63 degrees at 0.1 mA but 21 to 51 degrees above 0.2 mA (scratch, booster before its damping).
 
 Route A, the slope detector
    ldo_slew senses VOUT through 0.85 pF into a class-AB common-gate pair, and compares half-scale copies of its currents in each direction against half a bias unit, so its window is 1.00 to 1.30 V/us over the corners. When it fires and the bias, the ready latch, the lockout and the SEL blanking allow, it switches on a tail boost of about 0.8 times I_load/5000 (3.4 uA at 30 mA and tt, clipped near 7 uA) into the amplifier's tail, and each folding sink by half of it, from one gate line. Three MIM timers give a hold of about 1 us, a ramp of 0.2 to 0.5 us and a lockout of about 5.4 us, and SEL blanking lasts about 3 us after either edge. At rest the output switches are open and the boost is a few pA. The block's own bench (benches/slew.sp) drives VOUT through 1 Ohm onto 200 pF, with the amplifier's nodes held at their operating levels.
