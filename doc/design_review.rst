@@ -75,7 +75,7 @@ The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43
      - rows phase_margin, phase_margin_schedule_low, phase_margin_schedule_high and phase_margin_boost.
    * - After a release the pass device is shut hard and VOUT falls at the unloaded rate below any threshold, so it dips below nominal.
      - serious
-     - Measured, and not answered: the dip reaches nearly the whole output (1.10 to 1.66 V below nominal) because B slews back at the light-load tail current. The release bench prints the minimum after the peak.
+     - Measured, and not answered: the dip reaches nearly the whole output (1.10 to 1.58 V below nominal) because B slews back at the light-load tail current. The release bench prints the minimum after the peak.
      - row release_dip, open and listed.
    * - Extra DC current in the output cascode branch, as the what-ifs used, swamps the 0.13 uA light-load tail and puts sinks and mirror near 47 times gm1.
      - serious
@@ -95,7 +95,7 @@ The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43
      - rows peak_range, late_range and peak_step.
    * - The boost's own switching moves VOUT by Q/Cc when the tail and the sinks do not move together.
      - serious
-     - Each sink rises by half the tail's boost from one gate line, and the boost ends on a ramp. The tail still runs 1.5 to 2.5 % above the two sinks, which at 30 mA moves VOUT by 14.5 to 28.3 mV, so the row is open.
+     - Each sink rises by half the tail's boost from one gate line, and the boost ends on a ramp. The tail still runs 1.5 to 2.5 % above the two sinks, which at 30 mA moves VOUT by 14.5 to 28.4 mV, so the row is open.
      - row boost_step (boost bench at 0.1 and 30 mA), open and listed.
 
 Changes made during design
@@ -127,7 +127,7 @@ The first cut changed the architecture in the first four places below, and the r
      - serious
      - Soft start on the reference (250 kOhm, 20 pF) and a ready latch that holds B at VBAT until the amplifier's mirror carries a third of its current.
      - rows startup, peak_startup and held_off.
-   * - The plan removes C_B and leaves B with its parasitic capacitance. Measured with C_B at 0.5 pF and below, the tracking currents race B through a 30 mA step, the output goes to the battery and then stays collapsed for 20 to 30 us, and the function row fails (11 % at tt, 99 % at ss_cold). With no C_B, 0.25 pF of Cc already leaves 21 to 51 degrees above 0.2 mA.
+   * - The plan removes C_B and leaves B with its parasitic capacitance. Measured with C_B at 0.5 pF and below, the tracking currents race B through a 30 mA step, the output goes to the battery and then stays collapsed for 20 to 30 us, and the function row fails (11 % at tt, 99 % at ss_cold). With no C_B, 0.25 pF of Cc left 21 to 51 degrees above 0.2 mA (measured before the booster was damped).
      - serious
      - C_B stays at 1.5 pF, and route B raises Cc instead (1.18, 0.8 and 0.5 pF), which keeps the light-load Ahuja gain near 0.8.
      - rows function and phase_margin at every corner; settings table in the design notes.
