@@ -11,7 +11,4 @@ xpu PG VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=16
 * hold-off while the bias is missing
 xhold PG BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
-* estimated wire loads
-cw_pg PG VSS 20f
-cw_b B VSS 5f
 .ends ldo_buf

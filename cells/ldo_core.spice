@@ -19,7 +19,4 @@ xcc2 VOUT seg2 sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 * output rails
 xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-* estimated wire loads
-cw_a A VSS 5f
-cw_vout VOUT VSS 10f
 .ends ldo_core

@@ -138,21 +138,4 @@ xmirout4 mirror_out_3 mirror VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=18 ad
 xholdb B BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xholdmirror mirror BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cw_b B VSS 15f
-cw_a A VSS 15f
-cw_cas_gate cas_gate VSS 3f
-cw_bst_ref bst_ref VSS 2f
-cw_a_ref a_ref VSS 5f
-cw_fold_fb FOLD_FB VSS 10f
-cw_mirror mirror VSS 20f
-cw_tail TAIL VSS 5f
-cw_waking waking VSS 3f
-cw_mirror_ok mirror_ok VSS 3f
-cw_ready READY VSS 3f
-cw_trk TRK VSS 20f
-cw_trk_slow trk_slow VSS 20f
-cw_trk_p trk_p VSS 15f
-cw_sink_bias sink_bias VSS 20f
-
 .ends

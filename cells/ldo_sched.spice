@@ -59,11 +59,4 @@ xsw1r SEG1 off1 arep VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xsw2a SEG2 on2 A VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2r SEG2 off2 arep VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cw_sns SNS VSS 5f
-cw_cmp1 cmp1 VSS 2f
-cw_cmp2 cmp2 VSS 2f
-cw_arep arep VSS 10f
-cw_seg1 SEG1 VSS 5f
-cw_seg2 SEG2 VSS 5f
 .ends ldo_sched

@@ -191,13 +191,4 @@ xtail TAIL tail_diode tail_s VBAT sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 
 xtail_sw tail_s on_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_dummy tail_s on tail_s VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-cw_sense sense VSS 10f
-cw_up up VSS 5f
-cw_down down VSS 5f
-cw_fall fall VSS 3f
-cw_rise rise VSS 3f
-cw_boost_gate boost_gate VSS 20f
-cw_tail_diode tail_diode VSS 10f
-
 .ends ldo_slew
