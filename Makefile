@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim tables unit signoff test pending settings crossings clean
+.PHONY: all sim tables layout layout-plot check-layout unit signoff test pending settings crossings clean
 
 all: sim
 
@@ -19,8 +19,24 @@ build/gmid/done: tools/gmid.py | $(PY)
 	$(PY) tools/gmid.py --out build/gmid
 	touch $@
 
+# the drawn core, from its script and the schematic it reads
+layout: build/gds/ldo_core.gds
+
+build/gds/ldo_core.gds: layout/ldo_core.py cells/ldo_core.spice cells/ldo_ea.spice cells/ldo_buf.spice cells/ldo_sched.spice cells/ldo_slew.spice | $(PY)
+	$(PY) layout/ldo_core.py --out $@
+
+# the matched devices of the drawn core share their centroids
+MATCHED := 'xea.xinref=xea.xinfb' 'xea.xtrkfb=xea.xtrkout' 'xea.xsinkfb?=xea.xsinkout?' \
+	'xea.xmirfb?=xea.xmirout?' 'xea.xtpfb=xea.xtpout'
+check-layout: layout
+	$(PY) tools/centroid.py build/gds/ldo_core.parts.csv $(addprefix --pair ,$(MATCHED))
+
+# the small picture of the drawn core in doc/
+layout-plot: layout
+	$(PY) tools/plot_layout.py build/gds/ldo_core.gds doc/layout.png
+
 # the regulator's main job: power-up, load steps and both range changes at tt
-sim: $(PY)
+sim: layout
 	$(SIGNOFF) sim signoff/ldo.toml function --corner tt
 	$(PY) tools/plot_function.py build/signoff/ldo.sim.function/spec/function/tt/function.dat build/function.png
 
@@ -31,18 +47,19 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: tables pending
+signoff: tables layout pending
+	$(SIGNOFF) run signoff/ldo_core.toml
 	$(SIGNOFF) run signoff/ldo.toml
 
-test: tables unit signoff
+test: tables check-layout unit signoff
 
 # load-step figures and margins against the settings of both routes, outside CI
-settings: $(PY)
+settings: layout
 	$(PY) tools/settings.py --out build/settings -j $(JOBS)
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes
 # its table into doc/design_notes.rst
-crossings: $(PY)
+crossings: layout
 	$(PY) tools/crossings.py -j $(JOBS)
 
 clean:

@@ -9,16 +9,16 @@ vdemand demand 0 {iload}
 
 * a 50 ns pulse of 3 uA into the detector's common-gate input at 10 us, which
 * it takes for a falling slope of 3.5 V/us while VOUT stands still
-ikick xdut.xcore.xslew.sense 0 pwl(0 0 10u 0 10.005u 3u 10.05u 3u 10.055u 0)
+ikick xdut.xcore.xslew_sense 0 pwl(0 0 10u 0 10.005u 3u 10.05u 3u 10.055u 0)
 
 .control
 set num_threads=1
-save v(vout) v(xdut.xcore.xslew.on) v(xdut.tail)
+save v(vout) v(xdut.xcore.xslew_on) v(xdut.tail)
 tran 2n 20u
 meas tran before avg v(vout) from=8u to=10u
 meas tran highest max v(vout) from=10u to=20u
 meas tran lowest min v(vout) from=10u to=20u
-meas tran fired max v(xdut.xcore.xslew.on) from=10u to=12u
+meas tran fired max v(xdut.xcore.xslew_on) from=10u to=12u
 let step_mv = max(highest - before, before - lowest) * 1000
 let fired_v = fired
 echo "boost_step_mv = $&step_mv"

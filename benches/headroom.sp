@@ -20,7 +20,7 @@ echo "pass_vsg_v = $&pass_vsg"
 * amplifier gain at its operating point, the reference driven at 10 Hz
 alter @vrefsrc[acmag] = 1
 ac lin 1 10 10
-let error = v(xdut.xcore.xea.vref_soft) - v(xdut.fb)
+let error = v(xdut.xcore.xea_vref_soft) - v(xdut.fb)
 let gain_db = 20 * log10(mag(v(xdut.xcore.b)) / mag(error))
 echo "ea_gain_db = $&gain_db"
 .endc

@@ -9,12 +9,12 @@ vdemand demand 0 {iload}
 
 * schedule held inside its hysteresis band, 2 with both segments on, -1 free
 .param holding={segs < 0 ? 0 : 1}
-bhold2 xdut.xcore.xsched.cmp2 0 i={holding}*(v(xdut.xcore.xsched.cmp2) - {vdd*(segs > 1.5)})/10k
-bhold1 xdut.xcore.xsched.cmp1 0 i={holding}*(v(xdut.xcore.xsched.cmp1) - {vdd*(segs > 0.5)})/10k
+bhold2 xdut.xcore.xsched_cmp2 0 i={holding}*(v(xdut.xcore.xsched_cmp2) - {vdd*(segs > 1.5)})/10k
+bhold1 xdut.xcore.xsched_cmp1 0 i={holding}*(v(xdut.xcore.xsched_cmp1) - {vdd*(segs > 0.5)})/10k
 
 * slope boost held on, its hold and switch timers pulled to VBAT
-bboosthold xdut.xcore.xslew.hold 0 i={boost}*(v(xdut.xcore.xslew.hold) - {vdd})/100k
-bboostheld xdut.xcore.xslew.held 0 i={boost}*(v(xdut.xcore.xslew.held) - {vdd})/100k
+bboosthold xdut.xcore.xslew_hold 0 i={boost}*(v(xdut.xcore.xslew_hold) - {vdd})/100k
+bboostheld xdut.xcore.xslew_held 0 i={boost}*(v(xdut.xcore.xslew_held) - {vdd})/100k
 
 * Tian's probe replaces the wire from the buffer to the pass gates, which every
 * loop crosses; the replica's tracking loops never reach the pass drains
@@ -28,9 +28,9 @@ set wr_singlescale
 set wr_vecnames
 alter @r.xdut.rpg[resistance] = 1e12
 op
-let segments = (v(xdut.xcore.xsched.cmp1) gt 1.5) + (v(xdut.xcore.xsched.cmp2) gt 1.5)
+let segments = (v(xdut.xcore.xsched_cmp1) gt 1.5) + (v(xdut.xcore.xsched_cmp2) gt 1.5)
 echo "segments_on = $&segments"
-let boost_tail = v(xdut.xcore.xslew.on) gt 1.5
+let boost_tail = v(xdut.xcore.xslew_on) gt 1.5
 echo "boost_on = $&boost_tail"
 let vo_op = v(vout)
 let b_op = v(xdut.xcore.b)

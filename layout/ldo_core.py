@@ -416,10 +416,12 @@ TRUNK_PITCH = 1.0    # third-metal trunks of 0.4 in the bay
 
 
 def draw_row(devices, kind, entries, drawn):
-    """One row at y = 0. Returns (canvas, pins, width)."""
+    """One row at y = 0. Returns (canvas, pins, width, parts), parts being
+    (device, k, n, x0, x1, height) for each entry drawn."""
     c = Canvas("row")
     x = 0.0
     pins = []
+    parts = []
     wells = []         # (body net, x0, x1, top) per p device
     last_body = None
     for entry in entries:
@@ -454,6 +456,7 @@ def draw_row(devices, kind, entries, drawn):
             if mk == "p" and last_body is not None and b != last_body:
                 x += NWELL_SPACE + 2 * NWELL_ENCLOSURE - GAP
             dw, dpins, dtop = mos(c, x, 0.0, mk, (d, g, s, b), wf, params["l"], nf)
+            parts.append((dname, k, n, x, x + dw, dtop))
             if mk == "p":
                 wells.append((b, x, x + dw, dtop))
                 last_body = b
@@ -479,7 +482,7 @@ def draw_row(devices, kind, entries, drawn):
     for b, x0, x1, top in runs:
         c.rect(NWELL, x0 - NWELL_ENCLOSURE, -NWELL_ENCLOSURE,
                x1 + NWELL_ENCLOSURE, top + NWELL_ENCLOSURE)
-    return c, pins, x - GAP
+    return c, pins, x - GAP, parts
 
 
 def left_edge(spans):
@@ -509,17 +512,19 @@ def build(devices, floorplan, ports, name="ldo_core"):
         if sorted(parts) != [(k, n) for k in range(n)]:
             raise SystemExit(f"{dname}: parts {parts} are not 0 to {n - 1} of {n}")
     where = {}
-    for i, (_, pins, _) in enumerate(rows):
+    for i, (_, pins, _, _) in enumerate(rows):
         for p in pins:
             where.setdefault(p.net, set()).add(i)
-    width = max(w for _, _, w in rows)
+    width = max(r[2] for r in rows)
     trunk_nets = sorted(n for n, r in where.items() if len(r) > 1 or n in ports)
     bay = width + 2.0
     trunk_x = {n: bay + 0.5 + i * TRUNK_PITCH for i, n in enumerate(trunk_nets)}
     top = Canvas(name)
     taps = {n: [] for n in trunk_nets}     # track y of each trunk net
     y = 0.0
-    for (rc, pins, rw), (kind, _) in zip(rows, floorplan):
+    placed = []            # (device, k, n, x0, y0, x1, y1) of each MOS part
+    for (rc, pins, rw, parts), (kind, _) in zip(rows, floorplan):
+        placed += [(d, k, n, x0, y, x1, y + h) for d, k, n, x0, x1, h in parts]
         if kind in "np":
             # thick oxide over the row's devices
             top.rect(HVI, -1.0, y - 1.0, rw + 1.0, y + max(p.y for p in pins))
@@ -552,7 +557,7 @@ def build(devices, floorplan, ports, name="ldo_core"):
             top.rect(VIA2, x - 0.1, ty + 0.05, x + 0.1, ty + 0.25)
         if n in ports:
             top.label(MET3_LABEL, n, x, (min(ys) + max(ys)) / 2)
-    return top
+    return top, placed
 
 
 def main():
@@ -563,12 +568,17 @@ def main():
     subckts = read_subckts(ROOT / "cells" / "ldo_core.spice")
     devices = flatten(subckts, args.cell)
     ports = subckts[args.cell][0]
-    cell = build(devices, floorplan(devices), ports, args.cell)
+    cell, placed = build(devices, floorplan(devices), ports, args.cell)
     lib = gdstk.Library(unit=1e-6, precision=5e-9)
     lib.add(cell.cell)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(out)
+    # where each MOS part lies, for the matching check (tools/centroid.py)
+    with open(out.with_suffix(".parts.csv"), "w") as f:
+        f.write("# written by layout/ldo_core.py: device,part,parts,x0,y0,x1,y1 in um\n")
+        for d, k, n, x0, y0, x1, y1 in placed:
+            f.write(f"{d},{k},{n},{x0:.3f},{y0:.3f},{x1:.3f},{y1:.3f}\n")
     (x0, y0), (x1, y1) = cell.cell.bounding_box()
     print(f"{args.cell}: {len(devices)} devices, {x1 - x0:.1f} by {y1 - y0:.1f} um, {out}")
 
