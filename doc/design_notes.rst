@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each failure met while the regulator was built, with its cause and its fix, and the measurements behind the open rows. Every figure comes from the schematic, because no block is drawn yet. Figures marked *sign-off run* come from ``signoff run signoff/ldo.toml`` on the committed netlists, the first cut's of 2026-12-22 where the text says first cut and the present ones otherwise. Figures marked *settings sweep* come from ``make settings`` (``tools/settings.py``) at tt. Figures marked *scratch* come from single ``signoff sim`` runs on an intermediate netlist, named in the note, and were not repeated on the final one. Figures marked *block bench* come from a block's own bench run alone, in a folder outside the project.
+These notes keep each failure met while the regulator was built, with its cause and its fix, and the measurements behind the open rows. The figures of the sections before Layout come from the schematic, taken before the core was drawn. Figures marked *sign-off run* come from ``signoff run signoff/ldo.toml`` on the committed netlists: the first cut's of 2026-12-22 where the text says first cut, and the schematic of 2026-12-23 otherwise. Figures marked *extracted sign-off run* come from the same command after the core was drawn, with ldo_core extracted (capacitance only) and ldo_bias and ldo_divider still schematics. The section Layout compares the two. Figures marked *settings sweep* come from ``make settings`` (``tools/settings.py``) at tt. Figures marked *scratch* come from single ``signoff sim`` runs on an intermediate netlist, named in the note, and were not repeated on the final one. Figures marked *block bench* come from a block's own bench run alone, in a folder outside the project.
 
 Load step
 ---------
@@ -412,6 +412,34 @@ Corners
 Every locked row and every row of the project's own was run at tt, ss_cold and ff_hot, with 30 fixed-seed mismatch samples at tt for accuracy, ea_offset and the detector's thresholds (sign-off run of 2026-12-23, figures in the README's results table). The locked rows that the first cut met are still met. Three rows now hold little margin: the start-up time (92.6 us at ss_cold in the 1.8 V range against 100 us), the supply rejection (32.6 dB at ss_cold in the 1.8 V range against 30 dB, 30.8 dB at the crossing of ff devices with high passives) and the margin with the boost held on (45.5 degrees at tt, 1 mA, 1.1 V range). The undershoot and the project's rows for the release, the overshoot after the dip, the headroom, the boost's own step and the detector's timing are open, and signoff/pending lists each with its figure.
 
 Mismatch reaches the regulated output through the amplifier (5.9 mV worst of 60 samples, alone), the divider and the schedule's segments. The segments carry no DC current, and their switches open before they close, so the schedule adds no offset of its own: the accuracy row reads 0.99 % worst over 120 samples, against 0.93 % in the first cut. The detector's threshold under mismatch is held by rows slew_quiet and slew_fires.
+
+Layout
+------
+
+The core (ldo_ea, ldo_buf, ldo_sched, ldo_slew and the compensation capacitors of ldo_core) is drawn by ``layout/ldo_core.py`` with gdstk (``make layout``). The script reads each device's size and nets from the schematic, so the drawing follows the circuit, and holds the floorplan itself: the rows, their order, the splits for matching and the finger widths. ``signoff run signoff/ldo_core.toml`` holds it to Magic's and the kit's DRC, to LVS by Magic and netgen, and to the row phase_margin_core. ``doc/layout.png`` (``make layout-plot``) shows it.
+
+Floorplan
+   Rows from the bottom: the tracking sinks with their diode, the folding sinks, the sinks' bias diodes, the a_ref sinks with the remaining tracking NMOS, the rest of the amplifier's NMOS; then the mirror, the tracking PMOS, the input pair with the four cascodes, the buffer and the rest of the amplifier's PMOS; then the schedule and the slope detector, NMOS and PMOS rows each, packed in netlist order; then the resistors with the small MIMs, and the large MIMs. Each device terminal is a first-metal strip that rises into the channel above its row. There each net takes one second-metal track, the lowest one free over its span. A net that appears in more than one channel, or is a port, climbs on a third-metal trunk in a bay at the right, where the ports are labelled. Fingers are at most 20 um wide (25 um for the tracking sinks and 12.5 um for the input pair, so that their parts are equal). The drawn core is 398.7 by 617.8 um (area 0.246 mm2, figure ldo_core.area_um2 of the run), most of it channels and the bay: the floorplan favours a plain wiring rule over density.
+
+Matching
+   The input pair is split into four parts of 50 um a side, laid a b b a a b b a with a two-finger dummy on TAIL at each end, all in the pair's own n-well on TAIL. The folding sinks' two stacks are interleaved level by level (fb1 out1 out2 fb2 ...), as are the mirror's. The tracking sinks are four parts of 50 um each for the two outputs, interleaved with the diode's parts, and the tracking PMOS read fb out diode out fb. ``make check-layout`` (``tools/centroid.py``, part of ``make test``) reads where the script placed each part and holds the centres of each matched pair within 0.5 um: all five pairs read 0.000 um. The planted layout fault drops the pair's cross-coupling (a b a b), which LVS cannot see, and this check catches it (sign-off run of signoff/ldo_core.toml).
+
+Where the drawing departs from the plan
+   - The MIMs sit in rows of their own above the devices, not over the core. Their bottom plates are third metal and carry A, seg1, seg2 and B, and over the device rows they would lie over the second-metal tracks of other nets.
+   - Each MIM is one plate of its schematic size rather than an array of unit cells, so that LVS pairs it with its schematic device one to one. The segments' ratio to Cc is not a matching figure of the design: the switch points come from the margin, not from a ratio.
+   - The slope detector sits in its own rows above the schedule rather than beside the amplifier's tail, so TAIL, fold_fb and A reach it on trunks.
+
+Wells and taps
+   One n-well covers each run of PMOS on one body net (VBAT, TAIL, the four cascodes' sources, PG for the follower, and two in the detector), with 2.6 um between wells on different nets. Every diffusion island is at most 22 um long with a tap on each side, so that no diffusion lies more than 15 um from a tap.
+
+DRC and LVS failures met on the way
+   1. Contacts at 0.06 um from a diffusion's end left the local interconnect and the tap short of their overlaps (licon.7, li.5, about 1,000 errors on the schedule drawn alone). The contacts now stay 0.1 um inside (0.12 in a tap).
+   2. The via stack that brings a MIM's top plate down sat 0.9 um from the MIM, against 1.34 um to unrelated third metal (capm.11). It now sits 1.5 um above the plate.
+   3. Trunks of a port used in one channel alone were shorter than third metal's least area (met3.6). Every trunk is now at least 1 um long.
+   4. The first drawing of the whole core had 152 points of diffusion more than 15 um from a tap (LU.2, LU.3) in devices of many fingers. The fingers now sit in islands of at most 22 um with taps between them.
+   5. LVS refused the schematic because of the estimated wire loads (ideal capacitors) in the drawn blocks. They are removed; the extracted capacitance replaces them.
+
+   After these, DRC is clean in Magic and in the kit's KLayout deck, and LVS matches uniquely (sign-off runs of signoff/ldo_core.toml, 2026-12-23).
 
 Crossings
 ---------
