@@ -15,8 +15,9 @@ xcc VOUT A sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcc1 VOUT seg1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcc2 VOUT seg2 sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 * C_B to VBAT so that B follows the battery
-* 1.5 pF; at 0.5 pF the tracking currents race B through a 30 mA step and the
-* output rails
-xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+* 1.35 pF, which with about 0.3 pF of B's extracted wiring comes near the 1.5 pF that
+* the loop was set with; at 0.5 pF the tracking currents race B through a 30 mA
+* step and the output rails
+xcb VBAT B sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 .ends ldo_core

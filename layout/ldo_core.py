@@ -413,6 +413,7 @@ CHANNEL_GAP = 1.5    # from a channel's top track to the next row
 PITCH = 0.64         # second-metal tracks of 0.3
 TRACK = 0.3
 TRUNK_PITCH = 1.0    # third-metal trunks of 0.4 in the bay
+RISER_PITCH = 1.0    # third-metal risers of 0.4 over a row
 
 
 def draw_row(devices, kind, entries, drawn):
@@ -516,20 +517,51 @@ def build(devices, floorplan, ports, name="ldo_core"):
         for p in pins:
             where.setdefault(p.net, set()).add(i)
     width = max(r[2] for r in rows)
-    trunk_nets = sorted(n for n, r in where.items() if len(r) > 1 or n in ports)
+    shift = [snap(width - r[2]) for r in rows]
+    # a net of two neighbouring device rows, and no port, climbs on a riser
+    # of third metal over the upper row, near its pins, rather than on a
+    # trunk in the bay: the slope detector's comparison nodes carry a
+    # fraction of a microamp, and the long way round slowed them
+    riser_x = {}
+    risers = []            # (lower row, x) of each riser drawn
+    for n, r in sorted(where.items()):
+        lo_row = min(r)
+        if (n in ports or len(r) != 2 or max(r) != lo_row + 1
+                or floorplan[lo_row][0] == "passive" or floorplan[lo_row + 1][0] == "passive"):
+            continue
+        xs = sorted(p.x + shift[i] for i in r for p in rows[i][1] if p.net == n)
+        x = snap(xs[len(xs) // 2])
+        while any(abs(x - rx) < RISER_PITCH and abs(lo_row - rr) <= 1 for rr, rx in risers):
+            x = snap(x + RISER_PITCH)
+        risers.append((lo_row, x))
+        riser_x[n] = x
+    trunk_nets = sorted(n for n, r in where.items()
+                        if (len(r) > 1 or n in ports) and n not in riser_x)
+    # B must follow the battery for the supply rejection: its trunk runs
+    # between VBAT and VBP, which do too, rather than beside A and BIAS_OK
+    trunk_nets.remove("B")
+    trunk_nets.insert(trunk_nets.index("VBAT") + 1, "B")
     bay = width + 2.0
     trunk_x = {n: bay + 0.5 + i * TRUNK_PITCH for i, n in enumerate(trunk_nets)}
     top = Canvas(name)
     taps = {n: [] for n in trunk_nets}     # track y of each trunk net
     y = 0.0
     placed = []            # (device, k, n, x0, y0, x1, y1) of each MOS part
+    placed_rows = []
+    riser_taps = {n: [] for n in riser_x}
     for (rc, pins, rw, parts), (kind, _) in zip(rows, floorplan):
-        placed += [(d, k, n, x0, y, x1, y + h) for d, k, n, x0, x1, h in parts]
+        # each row ends at the bay, so that the tracks from its pins to the
+        # trunks are as short as the row allows (B's wiring to ground costs
+        # supply rejection)
+        dx = shift[len(placed_rows)]
+        placed_rows.append(dx)
+        pins = [Pin(p.net, p.x + dx, p.y) for p in pins]
+        placed += [(d, k, n, x0 + dx, y, x1 + dx, y + h) for d, k, n, x0, x1, h in parts]
         if kind in "np":
             # thick oxide over the row's devices
-            top.rect(HVI, -1.0, y - 1.0, rw + 1.0, y + max(p.y for p in pins))
+            top.rect(HVI, dx - 1.0, y - 1.0, dx + rw + 1.0, y + max(p.y for p in pins))
         for poly in rc.cell.polygons:
-            top.cell.add(poly.copy().translate(0, y))
+            top.cell.add(poly.copy().translate(dx, y))
         spans = {}
         for p in pins:
             lo, hi = spans.get(p.net, (p.x, p.x))
@@ -537,6 +569,8 @@ def build(devices, floorplan, ports, name="ldo_core"):
         for n in spans:
             if n in trunk_x:
                 spans[n] = (spans[n][0], trunk_x[n])
+            elif n in riser_x:
+                spans[n] = (min(spans[n][0], riser_x[n]), max(spans[n][1], riser_x[n]))
         track, count = left_edge(spans)
         base = y + max(p.y for p in pins) + 0.6
         for n, (lo, hi) in spans.items():
@@ -544,13 +578,15 @@ def build(devices, floorplan, ports, name="ldo_core"):
             top.rect(MET2, lo - 0.22, ty, hi + 0.22, ty + TRACK)
             if n in trunk_x:
                 taps[n].append(ty)
+            elif n in riser_x:
+                riser_taps[n].append(ty)
         for p in pins:
             ty = base + track[p.net] * PITCH
             top.rect(MET1, p.x - 0.13, y + p.y - 0.3, p.x + 0.13, ty + TRACK + 0.01)
             top.rect(VIA1, p.x - 0.075, ty + 0.075, p.x + 0.075, ty + 0.225)
         y = base + count * PITCH + CHANNEL_GAP
-    for n, x in trunk_x.items():
-        ys = taps[n]
+    for n, x in list(trunk_x.items()) + list(riser_x.items()):
+        ys = taps[n] if n in trunk_x else riser_taps[n]
         # at least 1 um long: third metal's least area is 0.24 um2
         top.rect(MET3, x - 0.2, min(ys) - 0.35, x + 0.2, max(ys) + TRACK + 0.35)
         for ty in ys:
