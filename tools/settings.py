@@ -79,7 +79,7 @@ def tracking(length):
 
 
 SETTINGS = {
-    "b_committed": ("B", "Cc 1.18/0.8/0.5 pF, C_B 1.5 pF, points 0.15 and 0.3 mA, booster on", []),
+    "b_committed": ("B", "Cc 1.18/0.8/0.5 pF, C_B 1.35 pF, points 0.15 and 0.3 mA, booster on", []),
     "b_no_segments": ("B", "Cc 0.5 pF fixed", SEGMENTS_NONE),
     "b_large_segments": ("B", "Cc 1.48/0.88/0.5 pF", SEGMENTS_LARGE),
     "b_cb_1p0": ("B", "C_B 1.0 pF", [mim("ldo_core.spice", "xcb", "VBAT B", 26, 22.5)]),
