@@ -537,6 +537,11 @@ Schematic against extracted core
 
    Not run on the extracted core: the settings sweep and the crossings, whose tables below and in Load step are the schematic's, and the detector's own timing, which the slew fixture takes on ldo_slew's schematic alone.
 
+Behavioural model
+-----------------
+
+``model/ldo.va`` describes the regulator by its equations: the input pair's tail split by a tanh and clamped by the folding sinks, the output cascode and its booster as an integrator, Cc and its two segments parked on a replica of A by a smooth function of the pass current, C_B with B's parasitics, the follower by its gain, offset and output conductance, the pass device by a smooth exponential to square law with channel-length modulation, the tracking low-pass, and the slope detector as a hold capacitor that a smooth threshold fills and a resistor empties. ``tools/fit_model.py`` simulates each block alone at one corner, fits the model's parameters, and runs the model and the transistors on the step bench's load step. Its first run, at tt against the schematic and outside CI (2026-12-23), read 659.95 mV on the model against 628.58 mV on the transistors, an error of 4.99 %. The model does not ring after the boost ends, where the transistors ring by about 180 mV, and it gives about 2 mV of overshoot against their 417 mV, so it is not a model of the overshoot or the settling. It leaves out the ready latch, the hold-off while BIAS_OK is low, the detector's lockout and blanking, and the schedule's hysteresis. It has not been run at ss_cold or ff_hot, nor against the extracted core, and sign-off does not run it yet.
+
 Crossings
 ---------
 

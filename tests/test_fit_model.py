@@ -1,0 +1,234 @@
+import math
+import os
+import random
+
+import numpy as np
+import pytest
+
+import fit_model as fit
+
+UT = fit.BOLTZMANN_OVER_Q * 300.15
+
+
+# known curves fitted back
+
+def test_levenberg_marquardt_recovers_an_exponential():
+    x = np.linspace(0, 2, 40)
+    y = 3.0 * np.exp(-1.7 * x)
+    params, cost = fit.levenberg_marquardt(lambda p: p[0] * np.exp(-p[1] * x) - y, [1.0, 1.0])
+    assert params == pytest.approx([3.0, 1.7], rel=1e-6)
+    assert cost < 1e-15
+
+
+def test_pass_fit_recovers_its_own_law():
+    truth = [0.0177, 1.03, 1.79, 3.1, 0.083, 0.0196]
+    vsg = np.round(np.arange(0.3, 1.601, 0.01), 4)
+    curves = {vsd: (vsg, fit.pass_law(truth, vsg, vsd, UT)) for vsd in (1.9, 1.2)}
+    cap_vsg = np.linspace(0.5, 1.3, 13)
+    cgd = np.full(cap_vsg.size, 2.9e-12)
+    cgs = 7.9e-12 + 7.4e-12 / (1 + np.exp(-(cap_vsg - 1.0) / 0.15))
+    data = {"curves": curves, "cap_vsg": cap_vsg, "cgg": cgs + cgd, "cgd": cgd, "cdd": cgd + 5e-12}
+    fitted, rms = fit.fit_pass(data, UT)
+    assert rms < 1e-4
+    for name, value in zip(["pass_ispec", "pass_vt", "pass_n", "pass_theta", "pass_lambda", "pass_dibl"], truth):
+        assert fitted[name] == pytest.approx(value, rel=2e-3), name
+    assert fitted["pass_cgs0"] == pytest.approx(7.9e-12, rel=1e-3)
+    assert fitted["pass_cgs1"] == pytest.approx(7.4e-12, rel=1e-3)
+    assert fitted["pass_cdrain"] == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_follower_fit_recovers_gain_and_offset():
+    truth = [6.8e-4, 0.978, 0.6, 1.4]
+    rows = []
+    for vpg_offset in np.linspace(0.7, 1.1, 9):
+        for vb in np.linspace(0.6, 1.6, 11):
+            vpg = truth[1] * vb + vpg_offset
+            current = fit.follower_law(truth, vb, vpg, UT)
+            rows.append((vb, vpg, current, 28e-6))
+    fitted, rms = fit.fit_follower(np.array(rows), UT)
+    assert rms < 1e-4
+    assert fitted["buf_gain"] == pytest.approx(0.978, rel=1e-4)
+    assert fitted["buf_ispec"] == pytest.approx(6.8e-4, rel=1e-3)
+    # offset and output conductance are those of the true law at the pull-up current
+    u0 = 2 * math.log(math.expm1(math.sqrt(28e-6 / 6.8e-4)))
+    assert fitted["buf_offset"] == pytest.approx(0.6 + u0 * 1.4 * UT, abs=1e-4)
+    assert fitted["buf_gout"] == pytest.approx(6.8e-4 * fit.ekv_slope(u0) / (1.4 * UT), rel=1e-3)
+
+
+def test_amplifier_fit_recovers_tail_and_sinks():
+    truth = [1.93, 0.3e-3, 0.1e-6, 0.77e-6, 0.81, 20e-9]
+    fb = np.arange(0.3, 0.9001, 0.004)
+    sweeps = []
+    for load, boost in fit.EA_CASES:
+        tail = load / fit.TAIL_RATIO + 2 * boost
+        sink = load / fit.TRACK_RATIO + boost
+        current = fit.ea_current(truth, 0.6 - fb, tail, sink, load / fit.TRACK_RATIO, UT)
+        sweeps.append(np.column_stack([fb, -current]))
+    out = np.column_stack([np.linspace(0.8, 1.8, 51), -1e-10 * np.linspace(0.8, 1.8, 51)])
+    fitted, rms = fit.fit_ea({"sweeps": sweeps, "out": out}, UT)
+    assert rms < 1e-3
+    assert fitted["ea_n"] == pytest.approx(1.93, rel=1e-2)
+    assert fitted["ea_itail0"] == pytest.approx(0.1e-6, rel=1e-2)
+    assert fitted["ea_isink"] == pytest.approx(0.77e-6, rel=1e-2)
+    assert fitted["ea_kret"] == pytest.approx(0.81, rel=1e-2)
+    assert fitted["ea_gout"] == pytest.approx(1e-10, rel=1e-6)
+
+
+def test_division_fit_recovers_the_cascode():
+    ispec, n, tau, ca, loss = 3.8e-6, 0.77, 0.5e-6, 0.45e-12, 0.9
+    cases = []
+    freq = np.logspace(np.log10(3e3), 9, 61)
+    for current in (0.8e-6, 1.6e-6, 3.4e-6, 9.7e-6, 27.6e-6):
+        u = 2 * np.log(np.expm1(np.sqrt(current / ispec)))
+        gm = ispec * fit.ekv_slope(u) / (n * UT)
+        z, h = fit.division_response([gm, tau, ca, loss * current], 2 * np.pi * freq)
+        cases.append({"load": current, "icas": current, "va": 0.39, "freq": freq, "h": h, "z": z})
+    fitted, per_load, rms = fit.fit_division(cases, UT)
+    assert fitted["cas_ispec"] == pytest.approx(ispec, rel=1e-3)
+    assert fitted["cas_n"] == pytest.approx(n, rel=1e-3)
+    assert fitted["cas_tau"] == pytest.approx(tau, rel=1e-3)
+    assert fitted["cas_ca"] == pytest.approx(ca, rel=1e-3)
+    assert fitted["cas_kloss"] == pytest.approx(loss, rel=1e-3)
+
+
+def test_boost_fit_recovers_gain_and_clip():
+    runs = []
+    time = np.arange(0, 8e-6, 2e-9)
+    for ipass in fit.SLEW_IPASS:
+        level = 0.35 * ipass * 9e-6 / math.hypot(ipass, 9e-6)
+        on = (time > 2.04e-6) & (time < 3.53e-6)
+        sink = np.where(on, level, 0.0)
+        runs.append(np.column_stack([time, 2.0 * sink, -sink, -sink]))
+    fitted, timing = fit.fit_slew({"fall": 0.93e-6, "rise": 0.94e-6, "runs": runs})
+    assert fitted["slew_kboost"] == pytest.approx(0.35, rel=1e-4)
+    assert fitted["slew_iclip"] == pytest.approx(9e-6, rel=1e-3)
+    assert fitted["slew_ktail"] == pytest.approx(2.0, rel=1e-9)
+    assert timing["hold"] == pytest.approx(1.33e-6, abs=3e-9)
+    assert timing["delay"] == pytest.approx(0.04e-6, abs=3e-9)
+
+
+# worst and best picks do not depend on the order of their inputs
+
+def test_thresholds_do_not_depend_on_sweep_direction():
+    current = np.linspace(-3e-6, 3e-6, 601)
+    trip = np.where((current > 0.93e-6) | (current < -0.95e-6), 3.0, 0.0)
+    forward = fit.slew_thresholds(current, trip, 3.0)
+    backward = fit.slew_thresholds(current[::-1], trip[::-1], 3.0)
+    order = list(range(current.size))
+    random.Random(1).shuffle(order)
+    shuffled = fit.slew_thresholds(current[order], trip[order], 3.0)
+    assert forward == backward == shuffled
+    assert forward[0] == pytest.approx(0.93e-6, abs=1e-8)
+    assert forward[1] == pytest.approx(0.95e-6, abs=1e-8)
+
+
+def test_undershoot_does_not_depend_on_sample_order():
+    time = np.linspace(0, 40e-6, 4001)
+    vout = 1.1 - 0.63 * np.exp(-((time - 6e-6) / 0.3e-6) ** 2)
+    forward = fit.worst_undershoot(time, vout, 5e-6, 40e-6)
+    backward = fit.worst_undershoot(time[::-1], vout[::-1], 5e-6, 40e-6)
+    assert forward == backward
+    assert forward == pytest.approx(0.63, abs=1e-4)
+
+
+def test_best_fit_is_the_same_in_either_order():
+    candidates = [(np.array([1.0, 2.0]), 0.5), (np.array([0.5, 3.0]), 0.1), (np.array([0.4, 3.0]), 0.1),
+                  (np.array([9.0, 9.0]), 7.0)]
+    forward = fit.best_fit(candidates)
+    backward = fit.best_fit(candidates[::-1])
+    assert forward[1] == backward[1] == 0.1
+    assert np.array_equal(forward[0], backward[0])
+    assert np.array_equal(forward[0], [0.4, 3.0])
+
+
+def test_crossing_finds_both_edges_in_either_order():
+    x = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert fit.crossing(x, y, 1.0) == pytest.approx([0.5, 2.5])
+    assert fit.crossing(x[::-1], y[::-1], 1.0) == pytest.approx([0.5, 2.5])
+
+
+# missing or garbled simulation output fails
+
+def test_missing_figure_raises():
+    with pytest.raises(fit.SimError, match="undershoot_mv"):
+        fit.parse_figures("overshoot_mv = 12.0\n", ["undershoot_mv"])
+
+
+def test_garbled_figure_raises():
+    with pytest.raises(fit.SimError):
+        fit.parse_figures("undershoot_mv = nan\n", ["undershoot_mv"])
+    with pytest.raises(fit.SimError):
+        fit.parse_figures("undershoot_mv = $&undershoot\n", ["undershoot_mv"])
+
+
+def test_garbled_table_raises(tmp_path):
+    path = tmp_path / "curve.dat"
+    path.write_text(" 1.0 2.0 1.0 3.0\n 2.0 2.5 2.0 oops\n")
+    with pytest.raises(fit.SimError, match="unreadable"):
+        fit.read_table(str(path))
+    path.write_text(" 1.0 2.0 1.0 3.0\n 2.0 2.5\n")
+    with pytest.raises(fit.SimError, match="ragged"):
+        fit.read_table(str(path))
+    path.write_text("")
+    with pytest.raises(fit.SimError, match="empty"):
+        fit.read_table(str(path))
+    with pytest.raises(fit.SimError, match="missing"):
+        fit.read_table(str(tmp_path / "absent.dat"))
+
+
+def test_table_reads_wrdata_columns(tmp_path):
+    path = tmp_path / "curve.dat"
+    path.write_text(" 1.0 2.0 1.0 3.0\n 2.0 2.5 2.0 3.5\n")
+    assert fit.read_table(str(path)).tolist() == [[1.0, 2.0, 3.0], [2.0, 2.5, 3.5]]
+
+
+def test_failing_deck_raises(tmp_path):
+    deck = "broken\nr1 a 0 1k\nxmissing a 0 no_such_cell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(fit.SimError):
+        fit.run_deck(str(tmp_path), "broken", deck, ["anything"])
+
+
+def test_deck_without_its_figure_raises(tmp_path):
+    deck = "quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"other = 1\"\n.endc\n.end\n"
+    with pytest.raises(fit.SimError, match="undershoot_mv"):
+        fit.run_deck(str(tmp_path), "quiet", deck, ["undershoot_mv"])
+
+
+def test_deck_with_its_figure_passes(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\necho \"half_v = $&half\"\n.endc\n.end\n"
+    assert fit.run_deck(str(tmp_path), "divider", deck, ["half_v"])["half_v"] == pytest.approx(0.5)
+
+
+def test_missing_header_exits_non_zero(tmp_path):
+    assert fit.main([str(tmp_path / "absent.spice"), "--out", str(tmp_path / "run")]) != 0
+
+
+def test_header_of_another_process_exits_non_zero(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".include /pdk/continuous/parameters_fet_ff.spice\n")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert fit.main([str(header), "--out", str(tmp_path / "run")]) != 0
+
+
+def test_missing_cells_exit_non_zero(tmp_path):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f".include {kit}/{name}.spice\n" for name in (
+        "continuous/parameters_fet_tt", "continuous/models_global", "continuous/models_fet",
+        "corners/tt")))
+    header = str(header)
+    empty = tmp_path / "main"
+    (empty / "cells").mkdir(parents=True)
+    (empty / "benches").mkdir()
+    assert fit.main([header, "--out", str(tmp_path / "run"), "--main", str(empty)]) != 0
+
+
+def test_foreign_run_folder_is_left_alone(tmp_path):
+    folder = tmp_path / "keep"
+    folder.mkdir()
+    (folder / "notes.txt").write_text("mine")
+    header = tmp_path / "header.spice"
+    header.write_text(".include /pdk/continuous/parameters_fet_tt.spice\n")
+    assert fit.main([str(header), "--out", str(folder)]) != 0
+    assert (folder / "notes.txt").read_text() == "mine"

@@ -1,0 +1,778 @@
+#!/usr/bin/env python3
+"""Fit the regulator's Verilog-A model (model/ldo.va) to block simulations at one corner."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BOLTZMANN_OVER_Q = 8.617333262e-5
+SIM_TIMEOUT = 600
+RUN_MARK = ".fit_run"
+
+# replica ratios of the top level, as drawn
+PASS_WIDTH = 14000.0
+SHARE_RATIO = PASS_WIDTH / 70.0
+TAIL_RATIO = PASS_WIDTH / 2.33
+TRACK_RATIO = PASS_WIDTH / 14.0
+IPASS_RATIO = PASS_WIDTH / 2.8
+REPLICA_GATE = 70.0 + 28.0 + 2.8
+
+
+class SimError(RuntimeError):
+    pass
+
+
+# corner
+
+class Corner:
+    def __init__(self, header):
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "3.0"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.ut = BOLTZMANN_OVER_Q * (self.temp + 273.15)
+        with open(header) as handle:
+            text = handle.read()
+        fet = re.findall(r"parameters_fet_(\w+)\.spice", text)
+        if fet and fet[0] != self.process:
+            raise SimError(f"header {header} holds {fet[0]} devices, SIGNOFF_PROCESS is {self.process}")
+        # the corner's supply and temperature are set by the environment, so the
+        # header's own are dropped rather than left to fight the ones written here
+        kept = [line for line in text.splitlines()
+                if not re.match(r"\s*\.temp\b", line, re.I)
+                and not re.match(r"\s*\.param\s+vdd\s*=", line, re.I)]
+        self.header = "\n".join(kept)
+        self.cells = os.path.join(ROOT, "cells")
+        self.settings = f".param vdd={self.vdd:g}\n.temp {self.temp:g}\n"
+        if not re.search(r"^\s*\.option.*\bseed\s*=", text, re.I | re.M):
+            self.settings += ".option seed=1\n"
+
+    def preamble(self, title):
+        return f"{title}\n{self.header}\n{self.settings}"
+
+
+# ngspice
+
+def run_deck(workdir, name, text, keys=(), tables=()):
+    """Run one deck in batch and return its echoed figures; fail on any gap."""
+    deck = os.path.join(workdir, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    for table in tables:
+        path = os.path.join(workdir, table)
+        if os.path.exists(path):
+            os.remove(path)
+    try:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir,
+                                capture_output=True, text=True, timeout=SIM_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"{name}: ngspice ran past {SIM_TIMEOUT} s") from error
+    log = result.stdout + result.stderr
+    with open(os.path.join(workdir, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise SimError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
+    # stepping warnings end in a transient op and are not failures
+    bad = [line for line in log.splitlines()
+           if re.match(r"\s*error", line, re.I)
+           or re.search(r"failed!|aborted|interrupted|timestep too small", line, re.I)]
+    if bad:
+        raise SimError(f"{name}: {bad[0].strip()}")
+    figures = parse_figures(log, keys, name)
+    for table in tables:
+        read_table(os.path.join(workdir, table))
+    return figures
+
+
+def parse_figures(log, keys, name="deck"):
+    figures = {}
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", log, re.M):
+        try:
+            figures[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    for key in keys:
+        if key not in figures:
+            raise SimError(f"{name}: no {key} in the output")
+        if not math.isfinite(figures[key]):
+            raise SimError(f"{name}: {key} is {figures[key]}")
+    return figures
+
+
+def read_table(path):
+    """Read a wrdata file as columns [x, y1, y2, ...] and check it is whole."""
+    if not os.path.exists(path):
+        raise SimError(f"missing {os.path.basename(path)}")
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            parts = line.split()
+            if not parts:
+                continue
+            try:
+                rows.append([float(part) for part in parts])
+            except ValueError as error:
+                raise SimError(f"{os.path.basename(path)}: unreadable line {line.strip()!r}") from error
+    if len(rows) < 2 or len({len(row) for row in rows}) != 1:
+        raise SimError(f"{os.path.basename(path)}: empty or ragged")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"{os.path.basename(path)}: holds nan or inf")
+    # wrdata repeats the scale before every vector
+    return np.column_stack([data[:, 0]] + [data[:, k] for k in range(1, data.shape[1], 2)])
+
+
+# numerics
+
+def levenberg_marquardt(residual, start, iterations=200, scale=None):
+    """Least squares by Levenberg-Marquardt with a forward-difference Jacobian."""
+    params = np.array(start, dtype=float)
+    scale = np.ones_like(params) if scale is None else np.asarray(scale, dtype=float)
+    error = residual(params)
+    cost = float(error @ error)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((error.size, params.size))
+        for k in range(params.size):
+            step = 1e-6 * max(abs(params[k]), scale[k])
+            trial = params.copy()
+            trial[k] += step
+            jacobian[:, k] = (residual(trial) - error) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        improved = False
+        for _ in range(30):
+            system = normal + damping * np.diag(np.diag(normal) + 1e-30)
+            try:
+                delta = -np.linalg.solve(system, gradient)
+            except np.linalg.LinAlgError:
+                damping *= 10
+                continue
+            trial = params + delta
+            trial_error = residual(trial)
+            trial_cost = float(trial_error @ trial_error)
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                params, error, cost = trial, trial_error, trial_cost
+                damping = max(damping / 3, 1e-12)
+                improved = True
+                break
+            damping *= 10
+        if not improved or np.all(np.abs(delta) <= 1e-10 * (np.abs(params) + scale)):
+            break
+    return params, cost
+
+
+def best_fit(candidates):
+    """Pick the lowest-cost (params, cost) pair; ties go to the smaller parameters."""
+    if not candidates:
+        raise SimError("no fit converged")
+    return min(candidates, key=lambda item: (item[1], tuple(np.round(item[0], 12))))
+
+
+def ekv(u):
+    """Smooth exponential-to-square law, ln(1 + e^(u/2))^2."""
+    return np.logaddexp(0.0, u / 2.0) ** 2
+
+
+def ekv_slope(u):
+    return np.logaddexp(0.0, u / 2.0) / (1.0 + np.exp(-u / 2.0))
+
+
+def crossing(x, y, level):
+    """Every x where y crosses level, independent of the order of the samples."""
+    order = np.argsort(x, kind="stable")
+    x = np.asarray(x, dtype=float)[order]
+    y = np.asarray(y, dtype=float)[order] - level
+    found = []
+    for k in range(len(x) - 1):
+        if y[k] == 0:
+            found.append(x[k])
+        elif y[k] * y[k + 1] < 0:
+            found.append(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+    if len(x) and y[-1] == 0:
+        found.append(x[-1])
+    return found
+
+
+def slew_thresholds(current, trip, high):
+    """The falling (positive) and rising (negative) trip currents of the detector."""
+    edges = crossing(current, trip, high / 2)
+    falling = [edge for edge in edges if edge > 0]
+    rising = [edge for edge in edges if edge < 0]
+    if not falling or not rising:
+        raise SimError("the detector did not trip in both directions")
+    return min(falling), -max(rising)
+
+
+def worst_undershoot(time, vout, start, stop):
+    """Drop from the value at start to the lowest point in [start, stop], in volts."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    order = np.argsort(time, kind="stable")
+    time, vout = time[order], vout[order]
+    before = np.interp(start, time, vout)
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
+        raise SimError("no samples in the undershoot window")
+    return before - vout[window].min()
+
+
+# block benches
+
+def bias_lines():
+    return ("ibias vbat ibias 2u\nrib vbat ibias 10meg\n"
+            "xbias vbat 0 ibias vbp vbn vcp vcn bias_ok ldo_bias\n")
+
+
+def bench_pass(corner, workdir):
+    vdd = corner.vdd
+    sweeps = {"low": vdd - 1.1, "high": vdd - 1.8}
+    points = np.round(np.arange(0.3, 1.601, 0.01), 4)
+    text = corner.preamble("pass device alone")
+    text += f"vs s 0 {vdd}\nvg g 0 {vdd - 1.0}\nvd d 0 {vdd - sweeps['low']}\n"
+    text += "xpass d g s s sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=140 ad=29 as=29 pd=200.6 ps=200.6\n"
+    # gate and drain driven apart for the capacitances
+    text += f"vgc gc 0 dc {vdd - 1.0} ac 1\nvdc dc 0 {vdd - 1.1}\n"
+    text += "xpassc dc gc s s sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=140 ad=29 as=29 pd=200.6 ps=200.6\n"
+    text += f"vgd gd 0 {vdd - 1.0}\nvdd2 dd 0 dc {vdd - 1.1} ac 1\n"
+    text += "xpassd dd gd s s sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=140 ad=29 as=29 pd=200.6 ps=200.6\n"
+    text += ".control\nset num_threads=1\n"
+    for label, vsd in sweeps.items():
+        text += f"alter vd dc = {vdd - vsd}\n"
+        text += f"dc vg {vdd - points[0]} {vdd - points[-1]} -0.01\nwrdata pass_{label}.dat i(vd)\n"
+    caps = [0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.2, 1.3]
+    for k, vsg in enumerate(caps):
+        text += f"alter vgc dc = {vdd - vsg}\nalter vgd dc = {vdd - vsg}\n"
+        text += "ac lin 1 1meg 1meg\n"
+        text += (f"let cgg = imag(i(vgc))/(2*pi*1e6)\nlet cgd = imag(i(vgd))/(2*pi*1e6)\n"
+                 f"let cdd = imag(i(vdd2))/(2*pi*1e6)\n"
+                 f"echo \"cgg_{k} = $&cgg\"\necho \"cgd_{k} = $&cgd\"\necho \"cdd_{k} = $&cdd\"\n")
+    text += ".endc\n.end\n"
+    keys = [f"{kind}_{k}" for k in range(len(caps)) for kind in ("cgg", "cgd", "cdd")]
+    figures = run_deck(workdir, "pass", text, keys, ["pass_low.dat", "pass_high.dat"])
+    curves = {}
+    for label, vsd in sweeps.items():
+        table = read_table(os.path.join(workdir, f"pass_{label}.dat"))
+        curves[vsd] = (vdd - table[:, 0], np.abs(table[:, 1]))
+    return {"curves": curves, "cap_vsg": np.array(caps),
+            "cgg": np.array([-figures[f"cgg_{k}"] for k in range(len(caps))]),
+            "cgd": np.array([figures[f"cgd_{k}"] for k in range(len(caps))]),
+            "cdd": np.array([-figures[f"cdd_{k}"] for k in range(len(caps))])}
+
+
+def pass_law(params, vsg, vsd, ut):
+    ispec, vt, n, theta, lam, dibl = params
+    u = (vsg - vt + dibl * vsd) / (n * ut)
+    overdrive = 2 * n * ut * np.logaddexp(0.0, u / 2.0)
+    return ispec * ekv(u) * (1 + lam * vsd) / (1 + theta * overdrive)
+
+
+def fit_pass(data, ut):
+    vsg, vsd, current = [], [], []
+    for drain, (gate, drain_current) in data["curves"].items():
+        keep = (drain_current > 1e-7) & (drain_current < 0.1)
+        vsg.append(gate[keep])
+        vsd.append(np.full(keep.sum(), drain))
+        current.append(drain_current[keep])
+    vsg, vsd, current = map(np.concatenate, (vsg, vsd, current))
+
+    def residual(params):
+        ispec, vt, n, theta, lam, dibl = params
+        if ispec <= 0 or n <= 0.5 or theta < 0:
+            return np.full(current.size, 1e3)
+        return np.log(pass_law(params, vsg, vsd, ut) / current)
+
+    candidates = [levenberg_marquardt(residual, [ispec, vt, 1.4, 0.3, 0.05, 0.02],
+                                      scale=[1e-3, 0.1, 0.1, 0.1, 0.01, 0.01])
+                  for ispec in (1e-3, 1e-2) for vt in (0.8, 1.0)]
+    params, cost = best_fit(candidates)
+    rms = math.sqrt(cost / current.size)
+    # gate charge: overlap plus a channel share that turns on around the threshold
+    cap_vsg, cgs = data["cap_vsg"], data["cgg"] - data["cgd"]
+
+    def cap_residual(p):
+        low, high, centre, width = p
+        if width <= 0.005:
+            return np.full(cap_vsg.size, 1e3)
+        return (low + high / (1 + np.exp(-(cap_vsg - centre) / width)) - cgs) / cgs.max()
+
+    cap, _ = levenberg_marquardt(cap_residual, [cgs.min(), cgs.max() - cgs.min(), 0.9, 0.08],
+                                 scale=[1e-12, 1e-12, 0.1, 0.01])
+    working = (cap_vsg >= 0.7) & (cap_vsg <= 1.1)
+    fitted = dict(zip(["pass_ispec", "pass_vt", "pass_n", "pass_theta", "pass_lambda", "pass_dibl"], params))
+    fitted.update(pass_cgs0=cap[0], pass_cgs1=cap[1], pass_cvt=cap[2], pass_cw=cap[3],
+                  pass_cgd=float(np.mean(data["cgd"][working])),
+                  pass_cdrain=float(np.mean(data["cdd"][working] - data["cgd"][working])))
+    return fitted, rms
+
+
+def bench_follower(corner, workdir):
+    shares = [0.0, 50e-6, 150e-6, 400e-6, 1e-3]
+    text = corner.preamble("follower alone")
+    text += f".include {corner.cells}/ldo_bias.spice\n.include {corner.cells}/ldo_buf.spice\n"
+    text += f"vbat vbat 0 {corner.vdd}\n" + bias_lines()
+    text += "vsupply vbat bufbat 0\nvb b 0 1.2\nishare vbat pg 0\n"
+    text += "xbuf bufbat 0 b pg vbp bias_ok ldo_buf\n"
+    text += ".control\nset num_threads=1\n"
+    for k, share in enumerate(shares):
+        text += f"alter ishare dc = {share}\ndc vb 0.5 1.7 0.02\nwrdata follower_{k}.dat v(pg) i(vsupply)\n"
+    text += ".endc\n.end\n"
+    tables = [f"follower_{k}.dat" for k in range(len(shares))]
+    run_deck(workdir, "follower", text, (), tables)
+    rows = []
+    for k, share in enumerate(shares):
+        table = read_table(os.path.join(workdir, tables[k]))
+        for vb, vpg, pullup in table:
+            rows.append((vb, vpg, pullup + share, pullup))
+    return np.array(rows)
+
+
+def follower_law(params, vb, vpg, ut):
+    ispec, gain, vt, n = params
+    return ispec * ekv((vpg - gain * vb - vt) / (n * ut))
+
+
+def fit_follower(rows, ut):
+    vb, vpg, current, pullup = rows.T
+    keep = vpg < 2.7
+
+    def residual(params):
+        if params[0] <= 0 or params[3] <= 0.5:
+            return np.full(keep.sum(), 1e3)
+        return np.log(follower_law(params, vb[keep], vpg[keep], ut) / current[keep])
+
+    candidates = [levenberg_marquardt(residual, [ispec, 0.97, 0.6, 1.4], scale=[1e-4, 0.1, 0.1, 0.1])
+                  for ispec in (1e-5, 1e-4, 1e-3)]
+    params, cost = best_fit(candidates)
+    ispec, gain, vt, n = params
+    inom = float(np.median(pullup))
+    u0 = 2 * math.log(math.expm1(math.sqrt(inom / ispec)))
+    gout = ispec * float(ekv_slope(u0)) / (n * ut)
+    offset = vt + u0 * n * ut
+    return ({"buf_gain": gain, "buf_offset": offset, "buf_gout": gout, "buf_ispec": ispec,
+             "buf_inom": inom, "buf_ipu": inom}, math.sqrt(cost / keep.sum()))
+
+
+EA_CASES = [(0.1e-3, 0.0), (3e-3, 0.0), (30e-3, 0.0), (0.1e-3, 1e-6), (0.1e-3, 3e-6), (30e-3, 3e-6)]
+
+
+def ea_netlist(corner, vb):
+    text = f".include {corner.cells}/ldo_bias.spice\n.include {corner.cells}/ldo_ea.spice\n"
+    text += f"vbat vbat 0 {corner.vdd}\n" + bias_lines()
+    text += f"vref vref 0 0.6\nvfb fb 0 0.6\nvb b 0 {vb}\n"
+    text += "itail vbat tail 0\nitrk vbat trk 0\nibfb foldfb 0 0\niba a 0 0\n"
+    text += "xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok foldfb ready ldo_ea\n"
+    # the ready latch is set, as after power-up
+    text += "rwoke xea.waking 0 100k\n"
+    return text
+
+
+def ea_case_lines(load, boost):
+    return (f"alter itail dc = {load / TAIL_RATIO + 2 * boost}\nalter itrk dc = {load / TRACK_RATIO}\n"
+            f"alter ibfb dc = {boost}\nalter iba dc = {boost}\n")
+
+
+def bench_ea(corner, workdir):
+    text = corner.preamble("amplifier alone") + ea_netlist(corner, 1.2)
+    text += ".control\nset num_threads=1\n"
+    for k, (load, boost) in enumerate(EA_CASES):
+        text += ea_case_lines(load, boost)
+        text += f"dc vfb 0.3 0.9 0.004\nwrdata ea_{k}.dat i(vb)\n"
+    text += ea_case_lines(*EA_CASES[0]) + "dc vb 0.8 1.8 0.02\nwrdata ea_out.dat i(vb)\n"
+    text += ".endc\n.end\n"
+    tables = [f"ea_{k}.dat" for k in range(len(EA_CASES))] + ["ea_out.dat"]
+    run_deck(workdir, "ea", text, (), tables)
+    sweeps = [read_table(os.path.join(workdir, f"ea_{k}.dat")) for k in range(len(EA_CASES))]
+    return {"sweeps": sweeps, "out": read_table(os.path.join(workdir, "ea_out.dat"))}
+
+
+def ea_current(params, vd, tail, sink, ret, ut):
+    """Current drawn from B for a differential input vd (vref - fb)."""
+    n, vos, itail0, isink, kret, width = params
+    total = itail0 + tail
+    share = isink + sink
+    x = (vd - vos) / (2 * n * ut)
+    fb_side = total * (1 + np.tanh(x)) / 2
+    upper = share - kret * ret
+    lower = total - share
+    fb_side = soft_clamp(fb_side, lower, upper, width)
+    return 2 * fb_side - total
+
+
+def soft_clamp(value, lower, upper, width):
+    value = upper - width * np.logaddexp(0.0, (upper - value) / width)
+    return lower + width * np.logaddexp(0.0, (value - lower) / width)
+
+
+def fit_ea(data, ut):
+    vd_all, tail_all, sink_all, ret_all, current_all, weight_all = [], [], [], [], [], []
+    for (load, boost), table in zip(EA_CASES, data["sweeps"]):
+        vd = 0.6 - table[:, 0]
+        current = -table[:, 1]
+        vd_all.append(vd)
+        tail_all.append(np.full(vd.size, load / TAIL_RATIO + 2 * boost))
+        sink_all.append(np.full(vd.size, load / TRACK_RATIO + boost))
+        ret_all.append(np.full(vd.size, load / TRACK_RATIO))
+        current_all.append(current)
+        weight_all.append(np.full(vd.size, 1 / max(np.abs(current).max(), 1e-9)))
+    vd, tail, sink, ret, current, weight = map(np.concatenate, (vd_all, tail_all, sink_all, ret_all,
+                                                                current_all, weight_all))
+
+    def residual(params):
+        if params[0] <= 0.5 or params[2] <= 0 or params[3] <= 0 or params[5] <= 0:
+            return np.full(current.size, 1e3)
+        return (ea_current(params, vd, tail, sink, ret, ut) - current) * weight
+
+    candidates = [levenberg_marquardt(residual, [1.8, 0.0, 1e-7, isink, 0.85, 5e-8],
+                                      scale=[0.1, 1e-3, 1e-7, 1e-7, 0.1, 1e-8])
+                  for isink in (0.7e-6, 1.2e-6)]
+    params, cost = best_fit(candidates)
+    out = data["out"]
+    slope = np.polyfit(out[:, 0], -out[:, 1], 1)[0]
+    fitted = dict(zip(["ea_n", "ea_vos", "ea_itail0", "ea_isink", "ea_kret", "ea_width"], params))
+    fitted["ea_gout"] = abs(slope)
+    return fitted, math.sqrt(cost / current.size)
+
+
+DIVISION_LOADS = [0.1e-3, 1e-3, 3e-3, 10e-3, 30e-3]
+
+
+def bench_division(corner, workdir):
+    text = corner.preamble("division of the signal current at A") + ea_netlist(corner, 1.2)
+    text = text.replace("iba a 0 0\n", "iba a 0 0\niinj 0 a dc 0 ac 1\n")
+    text += ".control\nset num_threads=1\n"
+    for k, load in enumerate(DIVISION_LOADS):
+        text += ea_case_lines(load, 0.0)
+        text += ("op\nlet icas = @m.xea.xcasnout.msky130_fd_pr__nfet_g5v0d10v5[id]\n"
+                 f"echo \"icas_{k} = $&icas\"\nlet va = v(a)\necho \"va_{k} = $&va\"\n")
+        text += (f"ac dec 10 3k 1g\nlet hre = real(i(vb))\nlet him = imag(i(vb))\n"
+                 f"let zre = real(v(a))\nlet zim = imag(v(a))\n"
+                 f"wrdata division_{k}.dat hre him zre zim\n")
+    text += ".endc\n.end\n"
+    keys = [f"icas_{k}" for k in range(len(DIVISION_LOADS))] + [f"va_{k}" for k in range(len(DIVISION_LOADS))]
+    tables = [f"division_{k}.dat" for k in range(len(DIVISION_LOADS))]
+    figures = run_deck(workdir, "division", text, keys, tables)
+    cases = []
+    for k, load in enumerate(DIVISION_LOADS):
+        table = read_table(os.path.join(workdir, tables[k]))
+        cases.append({"load": load, "icas": abs(figures[f"icas_{k}"]), "va": figures[f"va_{k}"],
+                      "freq": table[:, 0], "h": table[:, 1] + 1j * table[:, 2],
+                      "z": table[:, 3] + 1j * table[:, 4]})
+    return cases
+
+
+def division_response(params, omega):
+    """A-node impedance and share into B of the regulated cascode."""
+    gm, tau, ca, ga = params
+    gcas = gm * (1 + 1 / (1j * omega * tau))
+    z = 1 / (1j * omega * ca + ga + gcas)
+    return z, gcas * z
+
+
+def fit_division(cases, ut):
+    per_load = []
+    for case in cases:
+        omega = 2 * np.pi * case["freq"]
+        # the one-pole picture holds up to a little past the pole of A
+        keep = np.abs(case["h"]) >= 0.3
+        measured = np.concatenate([case["z"][keep], case["h"][keep]])
+        norm = np.concatenate([np.abs(case["z"][keep]), np.abs(case["h"][keep])])
+
+        def residual(p):
+            if np.any(np.asarray(p) <= 0):
+                return np.full(2 * measured.size, 1e3)
+            z, h = division_response(p, omega[keep])
+            error = (np.concatenate([z, h]) - measured) / norm
+            return np.concatenate([error.real, error.imag])
+
+        z_mid = np.abs(case["z"]).max()
+        start = [1 / z_mid, 1e-6, 0.5e-12, 0.02 / z_mid]
+        params, _ = levenberg_marquardt(residual, start, scale=[1e-5, 1e-7, 1e-13, 1e-7])
+        per_load.append(params)
+    per_load = np.array(per_load)
+    current = np.array([case["icas"] for case in cases])
+    gm = per_load[:, 0]
+
+    # effective slope of the cascode and its booster, exponential to square law
+    def residual(p):
+        ispec, n = p
+        if ispec <= 0 or n <= 0.2:
+            return np.full(gm.size, 1e3)
+        u = 2 * np.log(np.expm1(np.sqrt(current / ispec)))
+        return np.log(ispec * ekv_slope(u) / (n * ut) / gm)
+
+    candidates = [levenberg_marquardt(residual, [ispec, 1.0], scale=[1e-6, 0.1])
+                  for ispec in (3e-7, 3e-6, 3e-5)]
+    (ispec, n), cost = best_fit(candidates)
+    tau = float(np.exp(np.mean(np.log(per_load[:, 1]))))
+    loss = float(np.sum(per_load[:, 3] * current) / np.sum(current ** 2))
+    fitted = {"cas_ispec": ispec, "cas_n": n, "cas_tau": tau, "cas_ca": float(per_load[0, 2]),
+              "cas_kloss": loss, "cas_va": float(np.median([case["va"] for case in cases]))}
+    return fitted, per_load, math.sqrt(cost / gm.size)
+
+
+def bench_node_b(corner, workdir):
+    text = corner.preamble("capacitance at B and PG")
+    text += (f".include {corner.cells}/ldo_bias.spice\n.include {corner.cells}/ldo_ea.spice\n"
+             f".include {corner.cells}/ldo_buf.spice\n")
+    text += f"vbat vbat 0 {corner.vdd}\n" + bias_lines()
+    text += "vref vref 0 0.6\nvfb fb 0 0.6\nvb b 0 dc 1.3 ac 1\nvpg pg 0 2.15\n"
+    text += f"itail vbat tail {1e-3 / TAIL_RATIO}\nitrk vbat trk {1e-3 / TRACK_RATIO}\n"
+    text += "xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok foldfb ready ldo_ea\n"
+    text += "rwoke xea.waking 0 100k\nxbuf vbat 0 b pg vbp bias_ok ldo_buf\n"
+    text += "xcb vbat b sky130_fd_pr__cap_mim_m3_1 w=26 l=26\n"
+    text += ".control\nset num_threads=1\nac lin 1 1meg 1meg\n"
+    text += ("let cb = -imag(i(vb))/(2*pi*1e6)\nlet cgs = imag(i(vpg))/(2*pi*1e6)\n"
+             "echo \"cb_total = $&cb\"\necho \"cgs_buf = $&cgs\"\n")
+    text += ".endc\n.end\n"
+    figures = run_deck(workdir, "node_b", text, ["cb_total", "cgs_buf"])
+    return {"buf_cgs": figures["cgs_buf"], "cb_total": figures["cb_total"] - figures["cgs_buf"]}
+
+
+SLEW_IPASS = [0.02e-6, 0.5e-6, 2e-6, 4e-6, 6e-6, 10e-6]
+SLEW_SENSE_CAP = 0.85e-12
+SLEW_INPUT_LAG = 10e-9
+SLEW_VON = 0.5
+
+
+def slew_netlist(corner):
+    text = f".include {corner.cells}/ldo_bias.spice\n.include {corner.cells}/ldo_slew.spice\n"
+    text += f"vbat vbat 0 {corner.vdd}\nvsupply vbat slewbat 0\n" + bias_lines()
+    text += "iipass vbat ipass 0.2u\nvtail tail 0 1.3\nvfold bfb 0 0.45\nvside bout 0 0.45\n"
+    text += f"vready ready 0 {corner.vdd}\nvsel sel 0 0\n"
+    return text
+
+
+def bench_slew(corner, workdir):
+    text = corner.preamble("slope detector threshold") + slew_netlist(corner)
+    text += "vout vout 0 1.1\nikick xslew.sense 0 0\n"
+    text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout ldo_slew\n"
+    text += ".control\nset num_threads=1\ndc ikick -3u 3u 0.005u\nwrdata slew_trip.dat v(xslew.trip)\n.endc\n.end\n"
+    run_deck(workdir, "slew_trip", text, (), ["slew_trip.dat"])
+    table = read_table(os.path.join(workdir, "slew_trip.dat"))
+    fall, rise = slew_thresholds(table[:, 0], table[:, 1], corner.vdd)
+
+    # boost from a 3 V/us fall of 0.6 V; gear, because trapezoidal ringing on the
+    # held nodes shows as tens of uA in their sources
+    text = corner.preamble("slope detector boost") + slew_netlist(corner)
+    text += ".option method=gear\nvout vout 0 pwl(0 1.1 2u 1.1 2.2u 0.5 12u 0.5)\n"
+    text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout ldo_slew\n"
+    text += ".control\nset num_threads=1\n"
+    for k, ipass in enumerate(SLEW_IPASS):
+        text += f"alter iipass dc = {ipass}\ntran 2n 8u 0 5n\nwrdata boost_{k}.dat i(vtail) i(vfold) i(vside)\n"
+    text += ".endc\n.end\n"
+    tables = [f"boost_{k}.dat" for k in range(len(SLEW_IPASS))]
+    run_deck(workdir, "slew_boost", text, (), tables)
+    runs = [read_table(os.path.join(workdir, name)) for name in tables]
+    return {"fall": fall, "rise": rise, "runs": runs}
+
+
+def fit_slew(data):
+    sink, tail, delay, hold = [], [], [], []
+    for table in data["runs"]:
+        time, itail = table[:, 0], table[:, 1]
+        isink = -(table[:, 2] + table[:, 3]) / 2
+        plateau = (time > 2.4e-6) & (time < 2.8e-6)
+        sink.append(isink[plateau].mean())
+        tail.append(itail[plateau].mean())
+        half = tail[-1] / 2
+        rises = [edge for edge in crossing(time, itail, half) if edge > 2e-6]
+        if len(rises) < 2:
+            raise SimError("boost did not rise and fall in the slew bench")
+        delay.append(rises[0] - 2e-6)
+        hold.append(rises[-1] - 2.2e-6)
+    ipass = np.array(SLEW_IPASS)
+    sink, tail = np.array(sink), np.array(tail)
+
+    def residual(p):
+        gain, clip = p
+        if clip <= 0:
+            return np.full(sink.size, 1e3)
+        model = gain * ipass * clip / np.hypot(ipass, clip)
+        return (model - sink) / sink.max()
+
+    (gain, clip), _ = levenberg_marquardt(residual, [0.4, 5e-6], scale=[0.1, 1e-6])
+    ratio = float(np.sum(tail * sink) / np.sum(sink * sink))
+    # the hold capacitor is full when the slope ends and the boost is half on at
+    # slew_von of that charge; the delay also holds the input lag to the trip
+    hold, delay = float(np.median(hold)), float(np.median(delay))
+    slope_current = SLEW_SENSE_CAP * 3e6
+    lag = -SLEW_INPUT_LAG * math.log(1 - min(data["fall"] / slope_current, 0.99))
+    return {"slew_ifall": data["fall"], "slew_irise": data["rise"], "slew_kboost": gain,
+            "slew_iclip": clip, "slew_ktail": ratio,
+            "slew_tdrain": hold / math.log(1 / SLEW_VON),
+            "slew_tfill": max(delay - lag, 5e-9) / math.log(1 / (1 - SLEW_VON))}, {"hold": hold, "delay": delay}
+
+
+# model card
+
+DEFAULTS_FROM_DRAWING = {
+    "cc_fixed": 0.5e-12, "cc_seg1": 0.3e-12, "cc_seg2": 0.38e-12,
+    "sched_i1": 0.3e-3, "sched_i2": 0.15e-3,
+    "share_ratio": SHARE_RATIO, "tail_ratio": TAIL_RATIO, "track_ratio": TRACK_RATIO,
+    "ipass_ratio": IPASS_RATIO, "pass_replica": REPLICA_GATE / PASS_WIDTH,
+    "sense_cap": SLEW_SENSE_CAP, "slew_tin": SLEW_INPUT_LAG,
+    "slew_von": SLEW_VON,
+}
+
+
+def write_card(path, params):
+    with open(path, "w") as handle:
+        handle.write("* fitted parameters of the bouvane model\n.model ldo_fit ldo\n")
+        for name in sorted(params):
+            handle.write(f"+ {name}={params[name]:.6g}\n")
+
+
+def fit_all(corner, workdir):
+    ut = corner.ut
+    params = dict(DEFAULTS_FROM_DRAWING)
+    quality = {}
+
+    fitted, quality["pass_log_rms"] = fit_pass(bench_pass(corner, workdir), ut)
+    params.update(fitted)
+
+    fitted, quality["buf_log_rms"] = fit_follower(bench_follower(corner, workdir), ut)
+    params.update(fitted)
+
+    fitted, quality["ea_rms"] = fit_ea(bench_ea(corner, workdir), ut)
+    params.update(fitted)
+
+    division = bench_division(corner, workdir)
+    fitted, per_load, quality["cas_log_rms"] = fit_division(division, ut)
+    params.update(fitted)
+    quality["division"] = [(case["load"], case["icas"], *row) for case, row in zip(division, per_load)]
+
+    params.update(bench_node_b(corner, workdir))
+    fitted, quality["slew_timing"] = fit_slew(bench_slew(corner, workdir))
+    params.update(fitted)
+    return params, quality
+
+
+# load step
+
+def step_bench(main, workdir, dut_lines, guess_lines, corner, tag):
+    """Copy the step bench and its fixture, with the device under test swapped."""
+    with open(os.path.join(main, "benches", "step.sp")) as handle:
+        step = handle.read()
+    with open(os.path.join(main, "benches", "fixture.spice")) as handle:
+        fixture = handle.read()
+    if "xdut vbat vssdut vout vref ibias sel ldo" not in fixture:
+        raise SimError("fixture.spice no longer places xdut as expected")
+    fixture = re.sub(r"^\.include \.\./cells/ldo\.spice\n", "", fixture, flags=re.M)
+    fixture = fixture.replace("xdut vbat vssdut vout vref ibias sel ldo", dut_lines)
+    with open(os.path.join(workdir, f"fixture_{tag}.spice"), "w") as handle:
+        handle.write(fixture)
+    with open(os.path.join(workdir, f"guess_{tag}.spice"), "w") as handle:
+        handle.write(guess_lines)
+    title, body = step.split("\n", 1)
+    body = body.replace(".include fixture.spice", f".include fixture_{tag}.spice")
+    body = body.replace(".include guess.spice", f".include guess_{tag}.spice")
+    body = body.replace("tran 1n 40u\n", "tran 1n 40u\nwrdata step_" + tag + ".dat v(vout)\n", 1)
+    return f"{title}\n{corner.header}\n{corner.settings}{body}"
+
+
+def checked_undershoot(workdir, name, figures):
+    """The bench's own undershoot, checked against the waveform it wrote."""
+    table = read_table(os.path.join(workdir, name + ".dat"))
+    recomputed = worst_undershoot(table[:, 0], table[:, 1], 5e-6, 40e-6) * 1e3
+    if abs(recomputed - figures["undershoot_mv"]) > 2.0:
+        raise SimError(f"{name}: the bench printed {figures['undershoot_mv']:.1f} mV, "
+                       f"its waveform gives {recomputed:.1f} mV")
+    return figures["undershoot_mv"]
+
+
+def transistor_step(main, workdir, corner):
+    cells = os.path.join(main, "cells")
+    with open(os.path.join(main, "benches", "guess.spice")) as handle:
+        guess = handle.read()
+    # the bench's guess names nodes of the flat drawn core; the schematic is nested
+    guess = guess.replace("xdut.xcore.xea_", "xdut.xcore.xea.").replace("xdut.xcore.xsched_", "xdut.xcore.xsched.")
+    dut = f".include {cells}/ldo.spice\nxdut vbat vssdut vout vref ibias sel ldo"
+    text = step_bench(main, workdir, dut, guess, corner, "transistor")
+    figures = run_deck(workdir, "step_transistor", text, ["undershoot_mv"], ["step_transistor.dat"])
+    return checked_undershoot(workdir, "step_transistor", figures)
+
+
+def model_step(main, workdir, corner, card):
+    osdi = os.path.join(workdir, "ldo.osdi")
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write(f"osdi {osdi}\n")
+    dut = f".include {card}\nndut vbat vssdut vout vref ibias sel ldo_fit"
+    guess = ".nodeset v(vout)={1.1+0.7*sel}\n"
+    text = step_bench(main, workdir, dut, guess, corner, "model")
+    figures = run_deck(workdir, "step_model", text, ["undershoot_mv"], ["step_model.dat"])
+    return checked_undershoot(workdir, "step_model", figures)
+
+
+def build_model(workdir):
+    source = os.path.join(ROOT, "model", "ldo.va")
+    target = os.path.join(workdir, "ldo.va")
+    shutil.copy(source, target)
+    result = subprocess.run(["openvaf", "ldo.va"], cwd=workdir, capture_output=True, text=True,
+                            timeout=SIM_TIMEOUT)
+    if result.returncode != 0 or not os.path.exists(os.path.join(workdir, "ldo.osdi")):
+        raise SimError("openvaf failed: " + (result.stderr or result.stdout).strip()[:400])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=__doc__,
+        epilog="The corner is read from SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP "
+               "(tt, tt, 3.0 V and 27 C when unset).")
+    parser.add_argument("header", help="kit header for ngspice at the corner")
+    parser.add_argument("--out", default=None, help="run folder, emptied first")
+    parser.add_argument("--main", default=ROOT, help="project tree with cells/ and benches/")
+    args = parser.parse_args(argv)
+
+    try:
+        corner = Corner(args.header)
+        workdir = os.path.abspath(args.out or os.path.join(ROOT, "build", "model", corner.name))
+        # only a folder that an earlier fit made is emptied
+        if os.path.isdir(workdir) and os.listdir(workdir):
+            if not os.path.exists(os.path.join(workdir, RUN_MARK)):
+                raise SimError(f"{workdir} holds files that no fit wrote")
+            shutil.rmtree(workdir)
+        os.makedirs(workdir, exist_ok=True)
+        open(os.path.join(workdir, RUN_MARK), "w").close()
+        corner.cells = os.path.join(os.path.abspath(args.main), "cells")
+
+        params, quality = fit_all(corner, workdir)
+        card = os.path.join(workdir, f"ldo_{corner.name}.mod")
+        write_card(card, params)
+        build_model(workdir)
+        model = model_step(args.main, workdir, corner, card)
+        transistor = transistor_step(args.main, workdir, corner)
+    except (SimError, OSError) as error:
+        print(f"fit_model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"corner = {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)")
+    for name in sorted(params):
+        print(f"{name} = {params[name]:.6g}")
+    for name, value in quality.items():
+        if name == "slew_timing":
+            print(f"slew_hold_s = {value['hold']:.4g}\nslew_delay_s = {value['delay']:.4g}")
+        elif name != "division":
+            print(f"fit_{name} = {value:.4g}")
+    for load in (0.1e-3, 30e-3):
+        tail = params["ea_itail0"] + load / params["tail_ratio"]
+        print(f"ea_gm_at_{load * 1e3:g}mA = {tail / (2 * params['ea_n'] * corner.ut):.4g}")
+    for load, icas, gm, tau, ca, ga in quality["division"]:
+        print(f"division_at_{load * 1e3:g}mA: icas={icas:.3g} gm={gm:.3g} tau={tau:.3g} ca={ca:.3g} "
+              f"share={gm / (gm + ga):.4f}")
+    error_pct = abs(model - transistor) / transistor * 100
+    print(f"model_undershoot_mv = {model:.2f}")
+    print(f"transistor_undershoot_mv = {transistor:.2f}")
+    print(f"undershoot_error_pct = {error_pct:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

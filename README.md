@@ -101,9 +101,10 @@ make test    # gm/ID tables, layout and its matching check, unit tests, then bot
 |---|---|
 | cells/ | ldo (top level with the pass device and its replicas), ldo_core, ldo_ea, ldo_buf, ldo_sched (Cc schedule), ldo_slew (slope detector), ldo_bias, ldo_divider |
 | benches/ | one ngspice deck per row, with a shared fixture (battery, reference through 10 kOhm, bias source with 10 MOhm and 1 pF, SEL through 1 kOhm, 200 pF load) |
+| model/ | ldo.va, the regulator's Verilog-A model, a first cut that `tools/fit_model.py` fits to block simulations at one corner (not yet run by sign-off) |
 | layout/ | ldo_core.py, the gdstk script that draws the core from its schematic (`make layout`, written to build/gds) |
 | signoff/ | the two configurations (ldo.toml for the regulator, ldo_core.toml for the drawn core), the locked limits and the pending list |
-| tools/ | gm/ID tables, the phase margin from Tian's probe, settling time and late peak-to-peak, the function bench's settled error, the settings sweep, the crossings run, the matching check of the drawn core, the plots |
+| tools/ | gm/ID tables, the phase margin from Tian's probe, settling time and late peak-to-peak, the function bench's settled error, the settings sweep, the crossings run, the matching check of the drawn core, the model's fit, the plots |
 | tests/ | unit tests of those tools, test decks in tests/cases, the planted faults in tests/faults (one in a block, one in the layout script) |
 | doc/ | design review, design notes, the plots of the function bench and of the drawn core |
 
