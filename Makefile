@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim tables layout layout-plot check-layout unit signoff test pending settings crossings clean
+.PHONY: all sim tables layout layout-plot check-layout model unit signoff test pending settings crossings records clean
 
 all: sim
 
@@ -24,6 +24,13 @@ layout: build/gds/ldo_core.gds
 
 build/gds/ldo_core.gds: layout/ldo_core.py cells/ldo_core.spice cells/ldo_ea.spice cells/ldo_buf.spice cells/ldo_sched.spice cells/ldo_slew.spice | $(PY)
 	$(PY) layout/ldo_core.py --out $@
+
+# the behavioural model, which sign-off loads through [spice] osdi
+model: build/model/ldo.osdi
+
+build/model/ldo.osdi: model/ldo.va
+	mkdir -p $(@D)
+	cd model && openvaf ldo.va -o $(CURDIR)/$@
 
 # the matched devices of the drawn core share their centroids
 MATCHED := 'xea.xinref=xea.xinfb' 'xea.xtrkfb=xea.xtrkout' 'xea.xsinkfb?=xea.xsinkout?' \
@@ -47,7 +54,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: tables layout pending
+signoff: tables layout model pending
 	$(SIGNOFF) run signoff/ldo_core.toml
 	$(SIGNOFF) run signoff/ldo.toml
 
@@ -61,6 +68,20 @@ settings: layout
 # its table into doc/design_notes.rst
 crossings: layout
 	$(PY) tools/crossings.py -j $(JOBS)
+
+# the model's load-step and supply-rejection records at each corner, outside CI;
+# each card is fitted and checked against the transistors by the model bench
+# first, which takes about 20 minutes a corner (make -j3 runs the corners at once)
+RECORD_CORNERS := tt ss_cold ff_hot
+record_fit = build/signoff/ldo.sim.model.$(1)/spec/model/$(1)/fit
+
+records: $(addprefix records-fit-,$(RECORD_CORNERS)) | $(PY)
+	$(PY) tools/model_records.py --osdi build/model/ldo.osdi \
+		$(foreach corner,$(RECORD_CORNERS),--fit $(call record_fit,$(corner))) \
+		--out build/records --table build/records/table.rst
+
+records-fit-%: model layout | $(PY)
+	$(SIGNOFF) sim signoff/ldo.toml model --corner $* --out build/signoff/ldo.sim.model.$*
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ vdemand demand 0 {iload}
 .control
 set num_threads=1
 ac dec 20 1k 10meg
+wrdata psr.dat vm(vout)
 meas ac ripple find vm(vout) at=50k
 let rejection = -20 * log10(ripple)
 echo "psr_db = $&rejection"

@@ -13,6 +13,7 @@ vnominal nominal 0 {1.1+0.7*sel}
 set num_threads=1
 save v(vout) v(nominal)
 tran 1n 40u
+wrdata vout.dat v(vout)
 meas tran nominal find v(nominal) at=1u
 meas tran before find v(vout) at=5u
 meas tran highest max v(vout) from=5u to=40u

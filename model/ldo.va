@@ -79,9 +79,15 @@ parameter real pg_wire = 0.22e-12 from [0:inf);    // F, PG and PGB wiring
 // load tracking
 parameter real trk_tau = 2e-6 from (0:inf);        // s, low-pass on the replica gates
 parameter real share_ratio = 200 from (0:inf);     // -, pass over the diode share on PG
+// a replica is the pass law at its own gate shift, over its ratio and under its limiter
 parameter real tail_ratio = 6009 from (0:inf);     // -, pass over the tail replica
+parameter real tail_shift = 0.0;                   // V, tail replica threshold below the pass device's
+parameter real tail_limit = 10e-6 from (0:inf);    // A, cap on the tail replica set by its VBP limiter
 parameter real track_ratio = 1000 from (0:inf);    // -, pass over the sink replica
+parameter real track_shift = 0.0;                  // V
+parameter real track_limit = 40e-6 from (0:inf);   // A, cap on the sink replica set by its VBP limiter
 parameter real ipass_ratio = 5000 from (0:inf);    // -, pass over the boost reference replica
+parameter real ipass_shift = 0.0;                  // V
 
 // slope detector and boost
 parameter real sense_cap = 0.85e-12 from (0:inf);  // F
@@ -144,6 +150,14 @@ analog function real pass_current;
     end
 endfunction
 
+analog function real clip;
+    input value, limit;
+    real value, limit;
+    begin
+        clip = value * limit / sqrt(value * value + limit * limit);
+    end
+endfunction
+
 analog function real soft_clamp;
     input value, lower, upper, width;
     real value, lower, upper, width, top;
@@ -156,7 +170,7 @@ endfunction
 real ut, vbat, vout, vsg, vsd, vsg_filtered;
 real bias_current, bias_scale;
 real sel_high, fb_ratio, fb;
-real ipass, ipass_filtered, ipass_replica;
+real ipass, ipass_replica, tail_replica, track_replica;
 real tail, sink, returned, x, fb_side, ref_side;
 real cascode, root0, slope0, buf_nut, buf_vt, follower;
 real park1, park2, cc_sense, trip, boost_on, boost;
@@ -186,8 +200,6 @@ analog begin
 
     // pass device and its replicas
     ipass = pass_current(vsg, vsd, pass_ispec, pass_vt, pass_n, pass_theta, pass_lambda, pass_dibl, ut);
-    ipass_filtered = pass_current(vsg_filtered, vsd, pass_ispec, pass_vt, pass_n, pass_theta,
-                                  pass_lambda, pass_dibl, ut);
     I(VBAT, VOUT) <+ ipass;
     I(VBAT, pg) <+ pass_current(vsg, vsg, pass_ispec, pass_vt, pass_n, pass_theta, pass_lambda,
                                 pass_dibl, ut) / share_ratio;
@@ -212,14 +224,21 @@ analog begin
     I(hold, VSS) <+ 1e-12 * V(hold, VSS) / slew_tdrain;
     I(hold, VSS) <+ -1e-12 * trip * (1.0 - V(hold, VSS)) / slew_tfill;
     boost_on = sigmoid((V(hold, VSS) - slew_von) / slew_vwidth);
-    ipass_replica = max(ipass, 0.0) / ipass_ratio;
+    ipass_replica = pass_current(vsg + ipass_shift, vsd, pass_ispec, pass_vt, pass_n, pass_theta, pass_lambda,
+                                 pass_dibl, ut) / ipass_ratio;
     boost = boost_on * bias_scale * slew_kboost * ipass_replica * slew_iclip
             / sqrt(ipass_replica * ipass_replica + slew_iclip * slew_iclip);
 
     // amplifier currents, limited by the folding branches
-    tail = bias_scale * ea_itail0 + max(ipass_filtered, 0.0) / tail_ratio + slew_ktail * boost;
-    sink = bias_scale * ea_isink + max(ipass_filtered, 0.0) / track_ratio + boost;
-    returned = ea_kret * max(ipass_filtered, 0.0) / track_ratio;
+    tail_replica = clip(max(pass_current(vsg_filtered + tail_shift, vsd, pass_ispec, pass_vt, pass_n, pass_theta,
+                                         pass_lambda, pass_dibl, ut), 0.0) / tail_ratio,
+                        bias_scale * tail_limit);
+    track_replica = clip(max(pass_current(vsg_filtered + track_shift, vsd, pass_ispec, pass_vt, pass_n,
+                                          pass_theta, pass_lambda, pass_dibl, ut), 0.0) / track_ratio,
+                         bias_scale * track_limit);
+    tail = bias_scale * ea_itail0 + tail_replica + slew_ktail * boost;
+    sink = bias_scale * ea_isink + track_replica + boost;
+    returned = ea_kret * track_replica;
     x = (V(soft, VSS) - fb - ea_vos) / (2.0 * ea_n * ut);
     fb_side = soft_clamp(0.5 * tail * (1.0 + tanh(x)), tail - sink, sink - returned, ea_width);
     ref_side = tail - fb_side;

@@ -1,6 +1,7 @@
 import math
 import os
 import random
+import re
 
 import numpy as np
 import pytest
@@ -8,6 +9,60 @@ import pytest
 import fit_model as fit
 
 UT = fit.BOLTZMANN_OVER_Q * 300.15
+
+
+CORE_WIRES = """.subckt ldo_core VBAT VSS VREF FB VOUT PG
+X0 a g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+Cw0 b VBAT 100f
+Cw1 VSS b 50f
+Cw2 b PG 30f
+Cw3 b xea_mirror_out 20f
+C4 a VOUT 22f
+C5 a VSS 60f
+C6 PG VSS 175f
+C7 VOUT xslew_sense 45f
+.ends ldo_core
+.subckt ldo_bias VBAT VSS
+C0 b VSS 1p
+.ends ldo_bias
+"""
+
+
+# drawn core wiring
+
+def test_core_wiring_sums_each_parameter(tmp_path):
+    added = fit.core_wiring(netlist(tmp_path))
+    assert added["cb_total"] == pytest.approx(150e-15)
+    assert added["buf_cgs"] == pytest.approx(30e-15)
+    assert added["cas_ca"] == pytest.approx(60e-15)
+    assert added["cc_fixed"] == pytest.approx(22e-15)
+    assert added["pg_wire"] == pytest.approx(175e-15)
+    assert added["sense_cap"] == pytest.approx(45e-15)
+
+
+def test_schematic_core_adds_no_wiring(tmp_path):
+    added = fit.core_wiring(netlist(tmp_path, ".subckt ldo_core VBAT VSS\nX0 a b VSS VSS n w=1 l=1\n.ends\n"))
+    assert set(added.values()) == {0.0}
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    with pytest.raises(fit.SimError, match="unreadable"):
+        fit.core_wiring(netlist(tmp_path, CORE_WIRES.replace("100f", "lots")))
+
+
+def test_netlist_without_core_fails(tmp_path):
+    with pytest.raises(fit.SimError, match="no ldo_core"):
+        fit.core_wiring(netlist(tmp_path, ".subckt ldo_bias VBAT VSS\n.ends\n"))
+
+
+def test_top_level_keeps_its_own_lines():
+    text = fit.top_level(fit.ROOT)
+    assert ".include" not in text
+    assert re.search(r"^\.subckt ldo ", text, re.M)
+
+
+def test_gate_wiring_is_the_two_estimates():
+    assert fit.estimated_gate_wiring(fit.ROOT) == pytest.approx(220e-15)
 
 
 # known curves fitted back
@@ -200,15 +255,21 @@ def test_deck_with_its_figure_passes(tmp_path):
     assert fit.run_deck(str(tmp_path), "divider", deck, ["half_v"])["half_v"] == pytest.approx(0.5)
 
 
+def netlist(folder, body=CORE_WIRES):
+    path = folder / "cells.spice"
+    path.write_text(body)
+    return str(path)
+
+
 def test_missing_header_exits_non_zero(tmp_path):
-    assert fit.main([str(tmp_path / "absent.spice"), "--out", str(tmp_path / "run")]) != 0
+    assert fit.main([str(tmp_path / "absent.spice"), "--netlist", netlist(tmp_path), "--out", str(tmp_path / "run")]) != 0
 
 
 def test_header_of_another_process_exits_non_zero(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".include /pdk/continuous/parameters_fet_ff.spice\n")
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
-    assert fit.main([str(header), "--out", str(tmp_path / "run")]) != 0
+    assert fit.main([str(header), "--netlist", netlist(tmp_path), "--out", str(tmp_path / "run")]) != 0
 
 
 def test_missing_cells_exit_non_zero(tmp_path):
@@ -221,7 +282,7 @@ def test_missing_cells_exit_non_zero(tmp_path):
     empty = tmp_path / "main"
     (empty / "cells").mkdir(parents=True)
     (empty / "benches").mkdir()
-    assert fit.main([header, "--out", str(tmp_path / "run"), "--main", str(empty)]) != 0
+    assert fit.main([header, "--netlist", netlist(tmp_path), "--out", str(tmp_path / "run"), "--main", str(empty)]) != 0
 
 
 def test_foreign_run_folder_is_left_alone(tmp_path):
@@ -230,5 +291,88 @@ def test_foreign_run_folder_is_left_alone(tmp_path):
     (folder / "notes.txt").write_text("mine")
     header = tmp_path / "header.spice"
     header.write_text(".include /pdk/continuous/parameters_fet_tt.spice\n")
-    assert fit.main([str(header), "--out", str(folder)]) != 0
+    assert fit.main([str(header), "--netlist", netlist(tmp_path), "--out", str(folder)]) != 0
     assert (folder / "notes.txt").read_text() == "mine"
+
+
+@pytest.mark.parametrize("text, value", [("1.5e-15", 1.5e-15), ("22f", 22e-15), ("3.2meg", 3.2e6),
+                                          ("2m", 2e-3), ("10", 10.0), ("4.7pF", 4.7e-12)])
+def test_spice_numbers(text, value):
+    assert fit.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(ValueError):
+        fit.spice_number("1.2.3p")
+
+
+# replicas
+
+PASS_TRUTH = [0.0177, 1.03, 1.79, 3.1, 0.083, 0.0196]
+
+
+def replica_data(ratio, shift, limit):
+    vsg = np.arange(0.7, 1.3, 0.005)
+    ipass = fit.pass_law(PASS_TRUTH, vsg, 1.9, UT)
+    current = fit.pass_law(PASS_TRUTH, vsg + shift, 1.9, UT) / ratio
+    return vsg, ipass, fit.clipped(current, limit)
+
+
+def test_replica_fit_recovers_ratio_shift_and_limit():
+    vsg, ipass, current = replica_data(6000, 0.04, 3e-6)
+    ratio, shift, limit, rms = fit.fit_replica(lambda v: fit.pass_law(PASS_TRUTH, v, 1.9, UT), vsg, ipass, current)
+    assert ratio == pytest.approx(6000, rel=1e-3)
+    assert shift == pytest.approx(0.04, abs=1e-4)
+    assert limit == pytest.approx(3e-6, rel=1e-3)
+    assert rms < 1e-6
+
+
+def test_replica_fit_sees_a_tenfold_width():
+    law = lambda v: fit.pass_law(PASS_TRUTH, v, 1.9, UT)
+    narrow = fit.fit_replica(law, *replica_data(6000, 0.0, 1.0), clip=False)
+    wide = fit.fit_replica(law, *replica_data(600, 0.0, 1.0), clip=False)
+    assert narrow[0] / wide[0] == pytest.approx(10, rel=1e-3)
+    assert math.isinf(narrow[2])
+
+
+def test_replica_fit_needs_points_in_the_load_range():
+    vsg, ipass, current = replica_data(6000, 0.0, 3e-6)
+    with pytest.raises(fit.SimError, match="too few"):
+        fit.fit_replica(lambda v: v, vsg, ipass * 1e-6, current)
+
+
+def test_replica_lines_are_taken_in_order():
+    lines = fit.replica_lines(fit.ROOT)
+    assert [line.split()[0] for line in lines] == fit.REPLICA_DEVICES
+
+
+def test_missing_replica_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "ldo.spice").write_text(".subckt ldo VBAT\nxpass d g s s p w=1 l=1\n.ends\n")
+    with pytest.raises(fit.SimError, match="xrpg"):
+        fit.replica_lines(str(tmp_path))
+
+
+def test_spice_settings_follow_the_configuration(tmp_path):
+    config = tmp_path / "ldo.toml"
+    config.write_text('[spice]\nosdi = ["build/model/ldo.osdi"]\ninit = ["optran 1 1 1 100n 150u 0"]\n')
+    lines = fit.spice_settings(str(config))
+    assert lines == ["set num_threads=1", f"osdi {os.path.join(fit.ROOT, 'build/model/ldo.osdi')}",
+                     "optran 1 1 1 100n 150u 0"]
+
+
+def test_standalone_init_names_its_own_model(tmp_path):
+    config = tmp_path / "ldo.toml"
+    config.write_text('[spice]\nosdi = ["elsewhere.osdi"]\ninit = ["optran 1 1 1 100n 150u 0"]\n')
+    folder = fit.standalone_init(str(tmp_path), str(config), "/models/ldo.osdi")
+    text = open(os.path.join(folder, ".spiceinit")).read()
+    assert text == "set num_threads=1\nosdi /models/ldo.osdi\noptran 1 1 1 100n 150u 0\n"
+
+
+def test_block_init_sets_one_thread_alone(tmp_path, monkeypatch):
+    given = tmp_path / "given"
+    given.mkdir()
+    (given / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 100n 150u 0\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
+    folder = fit.block_init(str(tmp_path / "run"))
+    assert open(os.path.join(folder, ".spiceinit")).read() == "set num_threads=1\n"

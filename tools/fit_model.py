@@ -8,13 +8,17 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN_OVER_Q = 8.617333262e-5
 SIM_TIMEOUT = 600
+MAX_LOG_RMS = 0.1
 RUN_MARK = ".fit_run"
+
+BLOCK_CONTROL = ".control\nset num_threads=1\n"
 
 # replica ratios of the top level, as drawn
 PASS_WIDTH = 14000.0
@@ -243,7 +247,7 @@ def bench_pass(corner, workdir):
     text += "xpassc dc gc s s sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=140 ad=29 as=29 pd=200.6 ps=200.6\n"
     text += f"vgd gd 0 {vdd - 1.0}\nvdd2 dd 0 dc {vdd - 1.1} ac 1\n"
     text += "xpassd dd gd s s sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=140 ad=29 as=29 pd=200.6 ps=200.6\n"
-    text += ".control\nset num_threads=1\n"
+    text += BLOCK_CONTROL
     for label, vsd in sweeps.items():
         text += f"alter vd dc = {vdd - vsd}\n"
         text += f"dc vg {vdd - points[0]} {vdd - points[-1]} -0.01\nwrdata pass_{label}.dat i(vd)\n"
@@ -285,15 +289,19 @@ def fit_pass(data, ut):
 
     def residual(params):
         ispec, vt, n, theta, lam, dibl = params
-        if ispec <= 0 or n <= 0.5 or theta < 0:
+        if ispec <= 0 or n <= 0.5 or theta < 0 or lam < 0:
             return np.full(current.size, 1e3)
         return np.log(pass_law(params, vsg, vsd, ut) / current)
 
-    candidates = [levenberg_marquardt(residual, [ispec, vt, 1.4, 0.3, 0.05, 0.02],
+    # slow devices in the cold settle only from the high threshold, and a poor
+    # start trades mobility for channel-length modulation
+    candidates = [levenberg_marquardt(residual, [ispec, vt, 1.4, theta, 0.05, 0.02],
                                       scale=[1e-3, 0.1, 0.1, 0.1, 0.01, 0.01])
-                  for ispec in (1e-3, 1e-2) for vt in (0.8, 1.0)]
+                  for ispec in (1e-3, 1e-2) for vt in (0.8, 1.0, 1.2) for theta in (0.3, 3.0)]
     params, cost = best_fit(candidates)
     rms = math.sqrt(cost / current.size)
+    if rms > MAX_LOG_RMS:
+        raise SimError(f"the pass device's law misses its curves by {rms:.3f} in log rms")
     # gate charge: overlap plus a channel share that turns on around the threshold
     cap_vsg, cgs = data["cap_vsg"], data["cgg"] - data["cgd"]
 
@@ -313,6 +321,94 @@ def fit_pass(data, ut):
     return fitted, rms
 
 
+# the pass device's copies on PG and PGF, with the limiters after two of them
+REPLICA_DEVICES = ["xpass", "xrpg", "xrtail", "xltail", "xrtrk", "xltrk", "xripass"]
+REPLICA_LEVELS = {"TAIL": 1.5, "TRK": 0.7, "IPASS": 1.0}
+REPLICA_VSG = (0.7, 1.3, 0.005)
+
+
+def replica_lines(main):
+    """The top level's pass device and replica slices, as drawn there."""
+    with open(os.path.join(main, "cells", "ldo.spice")) as handle:
+        lines = handle.read().splitlines()
+    found = {}
+    for line in lines:
+        parts = line.split()
+        if parts and parts[0].lower() in REPLICA_DEVICES:
+            found[parts[0].lower()] = line
+    missing = [name for name in REPLICA_DEVICES if name not in found]
+    if missing:
+        raise SimError("cells/ldo.spice no longer holds " + ", ".join(missing))
+    return [found[name] for name in REPLICA_DEVICES]
+
+
+def bench_replicas(corner, workdir, main):
+    vdd = corner.vdd
+    start, stop, step = REPLICA_VSG
+    text = corner.preamble("pass device and its replicas")
+    text += f".include {corner.cells}/ldo_bias.spice\n"
+    text += f"vbat vbat 0 {vdd}\n" + bias_lines()
+    text += ".subckt replicas DRN PG PGF VBAT VBP TAIL TRK IPASS\n" + "\n".join(replica_lines(main))
+    text += "\n.ends replicas\n"
+    # the pass drain at the 1.1 V range's output, the others at their loads' levels
+    text += f"vg gate 0 {vdd - start}\nvdrn drn 0 1.1\n"
+    text += "".join(f"v{node.lower()} {node.lower()} 0 {level}\n" for node, level in REPLICA_LEVELS.items())
+    text += "xrep drn gate gate vbat vbp tail trk ipass replicas\n"
+    text += (BLOCK_CONTROL + f"dc vg {vdd - start} {vdd - stop} {-step}\n"
+             "wrdata replicas.dat i(vdrn) i(vtail) i(vtrk) i(vipass)\n.endc\n.end\n")
+    run_deck(workdir, "replicas", text, (), ["replicas.dat"])
+    table = read_table(os.path.join(workdir, "replicas.dat"))
+    return {"vsg": vdd - table[:, 0], "vsd": vdd - 1.1, "ipass": np.abs(table[:, 1]),
+            "tail": np.abs(table[:, 2]), "track": np.abs(table[:, 3]), "boost": np.abs(table[:, 4])}
+
+
+def clipped(x, limit):
+    return x * limit / np.hypot(x, limit)
+
+
+def fit_replica(law, vsg, ipass, current, clip=True):
+    """A replica's current as the pass device's law at a shifted gate, over a ratio and under a limit.
+
+    The narrow replicas sit in other bins of the kit's models than the pass
+    fingers, so their thresholds differ and their ratio moves with the current.
+    """
+    keep = (ipass > 0.05e-3) & (ipass < 40e-3) & (current > 0)
+    if keep.sum() < 5:
+        raise SimError("the replica sweep holds too few points between 0.05 and 40 mA")
+    vsg, ipass, current = vsg[keep], ipass[keep], current[keep]
+    start = float(np.median(ipass / current))
+
+    def residual(p):
+        ratio, shift, limit = p
+        if ratio <= 0 or limit <= 0 or abs(shift) > 0.5:
+            return np.full(current.size, 1e3)
+        model = law(vsg + shift) / ratio
+        return np.log((clipped(model, limit) if clip else model) / current)
+
+    limits = (current.max(), 3 * current.max()) if clip else (1.0,)
+    candidates = [levenberg_marquardt(residual, [start, shift, limit], scale=[start * 0.01, 0.01, 1e-7])
+                  for limit in limits for shift in (0.0, 0.05)]
+    (ratio, shift, limit), cost = best_fit(candidates)
+    return float(ratio), float(shift), float(limit) if clip else math.inf, math.sqrt(cost / current.size)
+
+
+def fit_replicas(data, pass_params, ut):
+    def law(vsg):
+        return pass_law(pass_params, vsg, data["vsd"], ut)
+
+    fitted, rms = {}, {}
+    for name, clip in (("tail", True), ("track", True), ("ipass", False)):
+        current = data["boost" if name == "ipass" else name]
+        ratio, shift, limit, rms[name] = fit_replica(law, data["vsg"], data["ipass"], current, clip)
+        fitted[f"{name}_ratio"] = ratio
+        fitted[f"{name}_shift"] = shift
+        if clip:
+            fitted[f"{name}_limit"] = limit
+    if max(rms.values()) > MAX_LOG_RMS:
+        raise SimError(f"a replica's law misses its curve by {max(rms.values()):.3f} in log rms")
+    return fitted, max(rms.values())
+
+
 def bench_follower(corner, workdir):
     shares = [0.0, 50e-6, 150e-6, 400e-6, 1e-3]
     text = corner.preamble("follower alone")
@@ -320,7 +416,7 @@ def bench_follower(corner, workdir):
     text += f"vbat vbat 0 {corner.vdd}\n" + bias_lines()
     text += "vsupply vbat bufbat 0\nvb b 0 1.2\nishare vbat pg 0\n"
     text += "xbuf bufbat 0 b pg vbp bias_ok ldo_buf\n"
-    text += ".control\nset num_threads=1\n"
+    text += BLOCK_CONTROL
     for k, share in enumerate(shares):
         text += f"alter ishare dc = {share}\ndc vb 0.5 1.7 0.02\nwrdata follower_{k}.dat v(pg) i(vsupply)\n"
     text += ".endc\n.end\n"
@@ -381,7 +477,7 @@ def ea_case_lines(load, boost):
 
 def bench_ea(corner, workdir):
     text = corner.preamble("amplifier alone") + ea_netlist(corner, 1.2)
-    text += ".control\nset num_threads=1\n"
+    text += BLOCK_CONTROL
     for k, (load, boost) in enumerate(EA_CASES):
         text += ea_case_lines(load, boost)
         text += f"dc vfb 0.3 0.9 0.004\nwrdata ea_{k}.dat i(vb)\n"
@@ -447,7 +543,7 @@ DIVISION_LOADS = [0.1e-3, 1e-3, 3e-3, 10e-3, 30e-3]
 def bench_division(corner, workdir):
     text = corner.preamble("division of the signal current at A") + ea_netlist(corner, 1.2)
     text = text.replace("iba a 0 0\n", "iba a 0 0\niinj 0 a dc 0 ac 1\n")
-    text += ".control\nset num_threads=1\n"
+    text += BLOCK_CONTROL
     for k, load in enumerate(DIVISION_LOADS):
         text += ea_case_lines(load, 0.0)
         text += ("op\nlet icas = @m.xea.xcasnout.msky130_fd_pr__nfet_g5v0d10v5[id]\n"
@@ -528,7 +624,7 @@ def bench_node_b(corner, workdir):
     text += "xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok foldfb ready ldo_ea\n"
     text += "rwoke xea.waking 0 100k\nxbuf vbat 0 b pg vbp bias_ok ldo_buf\n"
     text += "xcb vbat b sky130_fd_pr__cap_mim_m3_1 w=26 l=26\n"
-    text += ".control\nset num_threads=1\nac lin 1 1meg 1meg\n"
+    text += BLOCK_CONTROL + "ac lin 1 1meg 1meg\n"
     text += ("let cb = -imag(i(vb))/(2*pi*1e6)\nlet cgs = imag(i(vpg))/(2*pi*1e6)\n"
              "echo \"cb_total = $&cb\"\necho \"cgs_buf = $&cgs\"\n")
     text += ".endc\n.end\n"
@@ -554,7 +650,9 @@ def bench_slew(corner, workdir):
     text = corner.preamble("slope detector threshold") + slew_netlist(corner)
     text += "vout vout 0 1.1\nikick xslew.sense 0 0\n"
     text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout ldo_slew\n"
-    text += ".control\nset num_threads=1\ndc ikick -3u 3u 0.005u\nwrdata slew_trip.dat v(xslew.trip)\n.endc\n.end\n"
+    # 20 nA steps, because every point of the detector's dc solution costs gmin
+    # stepping; a sweep that starts from rest and walks down is slower still
+    text += BLOCK_CONTROL + "dc ikick -3u 3u 0.02u\nwrdata slew_trip.dat v(xslew.trip)\n.endc\n.end\n"
     run_deck(workdir, "slew_trip", text, (), ["slew_trip.dat"])
     table = read_table(os.path.join(workdir, "slew_trip.dat"))
     fall, rise = slew_thresholds(table[:, 0], table[:, 1], corner.vdd)
@@ -564,7 +662,7 @@ def bench_slew(corner, workdir):
     text = corner.preamble("slope detector boost") + slew_netlist(corner)
     text += ".option method=gear\nvout vout 0 pwl(0 1.1 2u 1.1 2.2u 0.5 12u 0.5)\n"
     text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout ldo_slew\n"
-    text += ".control\nset num_threads=1\n"
+    text += BLOCK_CONTROL
     for k, ipass in enumerate(SLEW_IPASS):
         text += f"alter iipass dc = {ipass}\ntran 2n 8u 0 5n\nwrdata boost_{k}.dat i(vtail) i(vfold) i(vside)\n"
     text += ".endc\n.end\n"
@@ -616,8 +714,7 @@ def fit_slew(data):
 DEFAULTS_FROM_DRAWING = {
     "cc_fixed": 0.5e-12, "cc_seg1": 0.3e-12, "cc_seg2": 0.38e-12,
     "sched_i1": 0.3e-3, "sched_i2": 0.15e-3,
-    "share_ratio": SHARE_RATIO, "tail_ratio": TAIL_RATIO, "track_ratio": TRACK_RATIO,
-    "ipass_ratio": IPASS_RATIO, "pass_replica": REPLICA_GATE / PASS_WIDTH,
+    "share_ratio": SHARE_RATIO, "pass_replica": REPLICA_GATE / PASS_WIDTH,
     "sense_cap": SLEW_SENSE_CAP, "slew_tin": SLEW_INPUT_LAG,
     "slew_von": SLEW_VON,
 }
@@ -630,12 +727,17 @@ def write_card(path, params):
             handle.write(f"+ {name}={params[name]:.6g}\n")
 
 
-def fit_all(corner, workdir):
+def fit_all(corner, workdir, main=ROOT):
     ut = corner.ut
     params = dict(DEFAULTS_FROM_DRAWING)
     quality = {}
 
     fitted, quality["pass_log_rms"] = fit_pass(bench_pass(corner, workdir), ut)
+    params.update(fitted)
+    pass_params = [fitted[name] for name in ("pass_ispec", "pass_vt", "pass_n", "pass_theta", "pass_lambda",
+                                             "pass_dibl")]
+
+    fitted, quality["replica_log_rms"] = fit_replicas(bench_replicas(corner, workdir, main), pass_params, ut)
     params.update(fitted)
 
     fitted, quality["buf_log_rms"] = fit_follower(bench_follower(corner, workdir), ut)
@@ -688,27 +790,68 @@ def checked_undershoot(workdir, name, figures):
     return figures["undershoot_mv"]
 
 
-def transistor_step(main, workdir, corner):
-    cells = os.path.join(main, "cells")
+def top_level(main):
+    """The regulator's own subcircuit, without the blocks that it includes."""
+    with open(os.path.join(main, "cells", "ldo.spice")) as handle:
+        text = handle.read()
+    return re.sub(r"^\.include .*\n", "", text, flags=re.M)
+
+
+def transistor_step(main, workdir, corner, netlist):
     with open(os.path.join(main, "benches", "guess.spice")) as handle:
         guess = handle.read()
-    # the bench's guess names nodes of the flat drawn core; the schematic is nested
-    guess = guess.replace("xdut.xcore.xea_", "xdut.xcore.xea.").replace("xdut.xcore.xsched_", "xdut.xcore.xsched.")
-    dut = f".include {cells}/ldo.spice\nxdut vbat vssdut vout vref ibias sel ldo"
+    with open(netlist) as handle:
+        cells = handle.read()
+    # the bench's guess names nodes of the flat drawn core; a schematic core is nested
+    if not re.search(r"\bxea_waking\b", cells):
+        guess = guess.replace("xdut.xcore.xea_", "xdut.xcore.xea.").replace("xdut.xcore.xsched_",
+                                                                              "xdut.xcore.xsched.")
+    dut = f".include {netlist}\n{top_level(main)}\nxdut vbat vssdut vout vref ibias sel ldo"
     text = step_bench(main, workdir, dut, guess, corner, "transistor")
     figures = run_deck(workdir, "step_transistor", text, ["undershoot_mv"], ["step_transistor.dat"])
     return checked_undershoot(workdir, "step_transistor", figures)
 
 
 def model_step(main, workdir, corner, card):
-    osdi = os.path.join(workdir, "ldo.osdi")
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write(f"osdi {osdi}\n")
     dut = f".include {card}\nndut vbat vssdut vout vref ibias sel ldo_fit"
     guess = ".nodeset v(vout)={1.1+0.7*sel}\n"
     text = step_bench(main, workdir, dut, guess, corner, "model")
     figures = run_deck(workdir, "step_model", text, ["undershoot_mv"], ["step_model.dat"])
     return checked_undershoot(workdir, "step_model", figures)
+
+
+def spice_settings(config):
+    """The lines that sign-off puts in ngspice's init file, from the configuration's [spice]."""
+    with open(config, "rb") as handle:
+        spice = tomllib.load(handle).get("spice", {})
+    lines = ["set num_threads=1"]
+    lines += [f"osdi {os.path.join(ROOT, path)}" for path in spice.get("osdi", [])]
+    return lines + list(spice.get("init", []))
+
+
+def block_init(workdir):
+    """A folder for the block decks, with an init file of their own.
+
+    ngspice reads the init file in its working folder first. Sign-off's sets
+    the hsa behaviour, under which the detector's dc sweep takes three times
+    as long, and a 150 us start-up transient for failed operating points,
+    which every hard point of a block's sweep would pay for.
+    """
+    folder = os.path.join(workdir, "blocks")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    return folder
+
+
+def standalone_init(workdir, config, osdi):
+    """An init folder like sign-off's, for a fit run outside it."""
+    folder = os.path.join(workdir, "init")
+    os.makedirs(folder, exist_ok=True)
+    lines = [line for line in spice_settings(config) if not line.startswith("osdi ")]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines[:1] + [f"osdi {osdi}"] + lines[1:]) + "\n")
+    return folder
 
 
 def build_model(workdir):
@@ -717,8 +860,88 @@ def build_model(workdir):
     shutil.copy(source, target)
     result = subprocess.run(["openvaf", "ldo.va"], cwd=workdir, capture_output=True, text=True,
                             timeout=SIM_TIMEOUT)
-    if result.returncode != 0 or not os.path.exists(os.path.join(workdir, "ldo.osdi")):
+    osdi = os.path.join(workdir, "ldo.osdi")
+    if result.returncode != 0 or not os.path.exists(osdi):
         raise SimError("openvaf failed: " + (result.stderr or result.stdout).strip()[:400])
+    return osdi
+
+
+# wiring of the drawn core
+
+# nets that hold still through a load step, so that a wire to them loads its
+# node as a capacitor to ground would
+QUIET_NETS = {"VSS", "VBAT", "VBP", "VBN", "VCP", "VCN", "BIAS_OK", "SEL", "ready"}
+
+# core net, the net at its far end (or any quiet one), and the parameter that takes it
+WIRING = [("b", "quiet", "cb_total"), ("b", "PG", "buf_cgs"), ("a", "quiet", "cas_ca"),
+          ("a", "VOUT", "cc_fixed"), ("PG", "quiet", "pg_wire"), ("VOUT", "xslew_sense", "sense_cap")]
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """A SPICE value such as 1.5e-15, 22f or 3.2meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def core_wiring(netlist):
+    """Capacitance of the extracted core's wires, summed for each model parameter."""
+    with open(netlist) as handle:
+        text = handle.read()
+    body = re.search(r"^\.subckt\s+ldo_core\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise SimError(f"{os.path.basename(netlist)} holds no ldo_core")
+    pairs = {}
+    for line in body.group(0).splitlines():
+        parts = line.split()
+        if not parts or not parts[0].upper().startswith("C"):
+            continue
+        if len(parts) < 4:
+            raise SimError(f"unreadable capacitor {line.strip()!r}")
+        try:
+            value = spice_number(parts[3])
+        except ValueError as error:
+            raise SimError(f"unreadable capacitor {line.strip()!r}") from error
+        for first, second in ((parts[1], parts[2]), (parts[2], parts[1])):
+            pairs[(first, second)] = pairs.get((first, second), 0.0) + value
+    added = {}
+    for net, far, name in WIRING:
+        value = sum(c for (first, second), c in pairs.items()
+                    if first == net and (second in QUIET_NETS if far == "quiet" else second == far))
+        added[name] = added.get(name, 0.0) + value
+    return added
+
+
+def estimated_gate_wiring(main):
+    """The top level's estimated wire loads on the pass gates (PG and PGB)."""
+    with open(os.path.join(main, "cells", "ldo.spice")) as handle:
+        text = handle.read()
+    loads = re.findall(r"^cw_pgb?\s+\S+\s+\S+\s+(\d+(?:\.\d+)?)f\s*$", text, re.M | re.I)
+    if len(loads) != 2:
+        raise SimError("cells/ldo.spice no longer holds the estimated loads cw_pg and cw_pgb")
+    return sum(float(load) for load in loads) * 1e-15
+
+
+def write_report(path, corner, params, quality, wiring):
+    with open(path, "w") as handle:
+        handle.write(f"corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)\n")
+        for name in sorted(params):
+            handle.write(f"{name} = {params[name]:.6g}\n")
+        for name, value in sorted(wiring.items()):
+            handle.write(f"wiring added to {name} = {value:.4g}\n")
+        for name, value in quality.items():
+            if name == "slew_timing":
+                handle.write(f"slew_hold_s = {value['hold']:.4g}\nslew_delay_s = {value['delay']:.4g}\n")
+            elif name != "division":
+                handle.write(f"fit_{name} = {value:.4g}\n")
+        for load, icas, gm, tau, ca, ga in quality["division"]:
+            handle.write(f"division at {load * 1e3:g} mA: icas={icas:.3g} gm={gm:.3g} tau={tau:.3g} "
+                         f"ca={ca:.3g} share={gm / (gm + ga):.4f}\n")
 
 
 def main(argv=None):
@@ -727,12 +950,21 @@ def main(argv=None):
         epilog="The corner is read from SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP "
                "(tt, tt, 3.0 V and 27 C when unset).")
     parser.add_argument("header", help="kit header for ngspice at the corner")
+    parser.add_argument("--netlist", required=True,
+                        help="the blocks as simulated (ldo_bias, ldo_core drawn or not, ldo_divider)")
+    parser.add_argument("--osdi", default=None,
+                        help="outside sign-off, the built model; built into the run folder when left out")
+    parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "ldo.toml"),
+                        help="outside sign-off, the configuration whose [spice] init lines the load step takes")
     parser.add_argument("--out", default=None, help="run folder, emptied first")
     parser.add_argument("--main", default=ROOT, help="project tree with cells/ and benches/")
     args = parser.parse_args(argv)
 
     try:
         corner = Corner(args.header)
+        netlist = os.path.abspath(args.netlist)
+        if not os.path.exists(netlist):
+            raise SimError(f"no netlist {netlist}")
         workdir = os.path.abspath(args.out or os.path.join(ROOT, "build", "model", corner.name))
         # only a folder that an earlier fit made is emptied
         if os.path.isdir(workdir) and os.listdir(workdir):
@@ -743,34 +975,30 @@ def main(argv=None):
         open(os.path.join(workdir, RUN_MARK), "w").close()
         corner.cells = os.path.join(os.path.abspath(args.main), "cells")
 
-        params, quality = fit_all(corner, workdir)
+        params, quality = fit_all(corner, block_init(workdir), args.main)
+        params["pg_wire"] = estimated_gate_wiring(args.main)
+        wiring = core_wiring(netlist)
+        for name, value in wiring.items():
+            params[name] += value
         card = os.path.join(workdir, f"ldo_{corner.name}.mod")
         write_card(card, params)
-        build_model(workdir)
+        write_report(os.path.join(workdir, "fit.txt"), corner, params, quality, wiring)
+        # under sign-off the model comes in through [spice] osdi, in the init
+        # file that SPICE_USERINIT_DIR names; a run of its own writes one alike
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            osdi = os.path.abspath(args.osdi) if args.osdi else build_model(workdir)
+            if not os.path.exists(osdi):
+                raise SimError(f"no built model {osdi}")
+            os.environ["SPICE_USERINIT_DIR"] = standalone_init(workdir, args.config, osdi)
         model = model_step(args.main, workdir, corner, card)
-        transistor = transistor_step(args.main, workdir, corner)
+        transistor = transistor_step(args.main, workdir, corner, netlist)
     except (SimError, OSError) as error:
         print(f"fit_model: {error}", file=sys.stderr)
         return 1
 
-    print(f"corner = {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)")
-    for name in sorted(params):
-        print(f"{name} = {params[name]:.6g}")
-    for name, value in quality.items():
-        if name == "slew_timing":
-            print(f"slew_hold_s = {value['hold']:.4g}\nslew_delay_s = {value['delay']:.4g}")
-        elif name != "division":
-            print(f"fit_{name} = {value:.4g}")
-    for load in (0.1e-3, 30e-3):
-        tail = params["ea_itail0"] + load / params["tail_ratio"]
-        print(f"ea_gm_at_{load * 1e3:g}mA = {tail / (2 * params['ea_n'] * corner.ut):.4g}")
-    for load, icas, gm, tau, ca, ga in quality["division"]:
-        print(f"division_at_{load * 1e3:g}mA: icas={icas:.3g} gm={gm:.3g} tau={tau:.3g} ca={ca:.3g} "
-              f"share={gm / (gm + ga):.4f}")
-    error_pct = abs(model - transistor) / transistor * 100
     print(f"model_undershoot_mv = {model:.2f}")
     print(f"transistor_undershoot_mv = {transistor:.2f}")
-    print(f"undershoot_error_pct = {error_pct:.2f}")
+    print(f"undershoot_error_pct = {abs(model - transistor) / transistor * 100:.2f}")
     return 0
 
 

@@ -9,17 +9,22 @@ class NoFigure(RuntimeError):
     pass
 
 
-def read_columns(path, count=None, minimum_rows=2):
-    """Header names and data rows; any missing, garbled or ragged content is an error."""
+def read_columns(path, count=None, minimum_rows=2, header=True):
+    """Header names and data rows; any missing, garbled or ragged content is an error.
+
+    A deck that leaves wr_vecnames unset writes no header, so header=False
+    gives no names and count must then be given.
+    """
     if not os.path.exists(path):
         raise NoFigure(f"no ngspice output at {path}")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < minimum_rows + 1:
+    names = lines[0] if header and lines else []
+    body = lines[1:] if header else lines
+    if len(body) < minimum_rows:
         raise NoFigure(f"{path} holds too few rows")
-    names = lines[0]
     try:
-        rows = [[float(value) for value in line] for line in lines[1:]]
+        rows = [[float(value) for value in line] for line in body]
     except ValueError:
         raise NoFigure(f"{path}: unreadable number") from None
     width = count if count is not None else len(names)
