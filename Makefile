@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim tables layout layout-plot check-layout model unit signoff test pending settings crossings records clean
+.PHONY: all sim tables layout layout-plot check-layout model unit signoff test pending settings crossings records datasheet clean
 
 all: sim
 
@@ -71,7 +71,7 @@ crossings: layout
 
 # the model's load-step and supply-rejection records at each corner, outside CI;
 # each card is fitted and checked against the transistors by the model bench
-# first, which takes about 20 minutes a corner (make -j3 runs the corners at once)
+# first, which takes about 6 minutes a corner (make -j3 runs the corners at once)
 RECORD_CORNERS := tt ss_cold ff_hot
 record_fit = build/signoff/ldo.sim.model.$(1)/spec/model/$(1)/fit
 
@@ -82,6 +82,12 @@ records: $(addprefix records-fit-,$(RECORD_CORNERS)) | $(PY)
 
 records-fit-%: model layout | $(PY)
 	$(SIGNOFF) sim signoff/ldo.toml model --corner $* --out build/signoff/ldo.sim.model.$*
+
+# the datasheet's table and curves, from the sign-off run left in build/signoff/ldo
+DATASHEET_RUN ?= the sign-off run left in build/signoff/ldo
+datasheet: | $(PY)
+	$(PY) tools/datasheet.py build/signoff/ldo --name "$(DATASHEET_RUN)" --out doc/datasheet_table.rst
+	$(PY) tools/plot_datasheet.py build/signoff/ldo doc/datasheet
 
 clean:
 	rm -rf build

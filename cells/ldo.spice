@@ -21,9 +21,11 @@ xcpgf VBAT PGF sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * 1:200 diode share at PG (150 uA at 30 mA)
 * halved from 1:100, so the follower carries less at full load and B sits higher
 xrpg PG PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=70 l=0.5 ad=20.3 as=20.3 pd=140.6 ps=140.6
-* 1:6000 into the amplifier's tail (5 uA at 30 mA)
+* 1:6000 by width into the amplifier's tail; the narrow slice and its limiter
+* give about 2.2 uA at 30 mA at tt
 xrtail tail_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=0.5 ad=0.68 as=0.68 pd=5.26 ps=5.26
-* 1:1000 into the folding sinks' mirror (30 uA at 30 mA)
+* 1:1000 by width into the folding sinks' mirror; about 10 uA at 30 mA at tt,
+* where the narrow slice's own bin and its limiter take it
 xrtrk trk_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
 
 * 1:500 unfiltered into the compensation schedule

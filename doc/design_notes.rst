@@ -540,7 +540,119 @@ Schematic against extracted core
 Behavioural model
 -----------------
 
-``model/ldo.va`` describes the regulator by its equations: the input pair's tail split by a tanh and clamped by the folding sinks, the output cascode and its booster as an integrator, Cc and its two segments parked on a replica of A by a smooth function of the pass current, C_B with B's parasitics, the follower by its gain, offset and output conductance, the pass device by a smooth exponential to square law with channel-length modulation, the tracking low-pass, and the slope detector as a hold capacitor that a smooth threshold fills and a resistor empties. ``tools/fit_model.py`` simulates each block alone at one corner, fits the model's parameters, and runs the model and the transistors on the step bench's load step. Its first run, at tt against the schematic and outside CI (2026-12-23), read 659.95 mV on the model against 628.58 mV on the transistors, an error of 4.99 %. The model does not ring after the boost ends, where the transistors ring by about 180 mV, and it gives about 2 mV of overshoot against their 417 mV, so it is not a model of the overshoot or the settling. It leaves out the ready latch, the hold-off while BIAS_OK is low, the detector's lockout and blanking, and the schedule's hysteresis. It has not been run at ss_cold or ff_hot, nor against the extracted core, and sign-off does not run it yet.
+``model/ldo.va`` describes the regulator by its equations. The input pair's tail is split by a tanh and clamped by the folding sinks, the output cascode is an exponential-to-square law whose booster is an integrator, and node A has its capacitance and a loss that grows with the cascode current. Cc and its two segments are parked on a replica of A by a smooth function of the pass current, C_B holds B's parasitics, the follower is given by its gain, offset and output conductance, and the pass device is a smooth exponential-to-square law with channel-length modulation and mobility reduction. Each replica slice is the pass device's law at a gate shift of its own, over a ratio and under the soft limit of its VBP limiter, and the tail and tracking slices see PG through the 2 us low-pass. The slope detector is a sense capacitor into the input lag of its common-gate stage, and a hold capacitor that a smooth threshold fills and a resistor empties, so the boost needs no timer. The divider takes either tap by a smooth function of SEL. The model leaves out the ready latch, the hold-off while BIAS_OK is low, the detector's lockout and blanking and the schedule's hysteresis, so it describes a regulator that has powered up.
+
+The model bench of ``signoff/ldo.toml`` runs ``tools/fit_model.py`` at each corner. It simulates, on the kit's devices at that corner, the pass device and the top level's replica slices with their limiters, the follower with its bias, the amplifier alone at six tail and boost settings, the division of a current injected at A from 3 kHz to 1 GHz at five loads, the capacitance at B, and ldo_slew's trip and boost. The leaf blocks are their schematics, and the drawn core adds the capacitance of its wiring, read from the extracted netlist that sign-off hands the bench: wires from B, A and PG to nets that hold still go to C_B, A's capacitance and the gate wiring, the wire from B to PG to the follower's gate-source capacitance, the wire from A to VOUT to Cc, and the wire from VOUT to the sense node to the sense capacitor. The fitted card then runs the step bench's 0.1 to 30 mA step in the 1.1 V range, and the transistors, with the extracted core, run the same bench in the same folder. The model is built by ``make model`` with OpenVAF and reaches ngspice through ``[spice] osdi``.
+
+.. list-table:: Model against transistors on the 0.1 to 30 mA step, 1.1 V range (``signoff sim signoff/ldo.toml model`` of 2026-12-23 on 68387f8, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - model
+     - transistors
+     - error
+   * - tt
+     - 698.74 mV
+     - 683.06 mV
+     - 2.30 %
+   * - ss_cold
+     - 690.75 mV
+     - 652.09 mV
+     - 5.93 %
+   * - ff_hot
+     - 791.60 mV
+     - 805.76 mV
+     - 1.76 %
+
+The model bench took about 6 minutes a corner on one core, of which the transistors' load step on the extracted core was about 4. The undershoot is set mostly by the Ahuja path: in the first fit at tt, 20 % more C_B took the model's undershoot from 660 to 794 mV, and with the boost removed it reached 1032 mV. The model does not ring after the boost ends, where the transistors ring by about 180 mV, and it gives about 2 mV of overshoot against their 417 mV at tt, so it is not a model of the overshoot or the settling.
+
+Replicas off their width ratios
+   The replica slices are 2.33 to 28 um wide against 100 um fingers of the pass device, so they fall in other bins of the kit's models, whose thresholds differ. At tt the tail slice gives one part in about 12000 of the pass current with its gate 38 mV stronger, and its limiter caps it at 3.0 uA (2.2 uA at 29 mA), where the drawn ratio of 6000 would give 5 uA. The tracking slice gives one part in 2020 and is capped at 15.6 uA, about 10 uA at 29 mA against the 30 uA of a 1:1000 copy. The boost reference is one part in 6430 with a 64 mV shift, so it runs from 1/1830 of the pass current at 0.25 mA to 1/4700 at 115 mA. The first model took the drawn ratios. It now fits each slice from the block simulation of the top level's devices (``replicas`` in the fit folder), which is also how the second circuit fault reaches it.
+
+Trip sweep under the regulator's settings
+   Run by sign-off, ldo_slew's dc trip sweep ran past the fit's 600 s limit at every corner, where the same deck took 25 s alone. Sign-off's init file sets the hsa behaviour and a 150 us transient for an operating point that fails, which the regulator's power-up needs, and every hard point of the detector's sweep paid for both. An ``optran`` line in the deck's control section did not undo the init file's. The block decks now run in a folder of their own whose init file sets one thread and nothing else, and the regulator's load steps keep sign-off's settings. The sweep takes 20 nA steps from -3 to 3 uA, which interpolation resolves to well under the 50 nA width of the model's trip.
+
+Pass device fit at ss_cold
+   The first fit at ss_cold gave a negative channel-length modulation and no mobility reduction, 0.213 in log rms against 0.018 at tt, and OpenVAF's bounds stopped the card in ngspice. The fit started from thresholds of 0.8 and 1 V, and the slow devices in the cold settle only from 1.2 V. It now starts from three thresholds and two mobility factors, keeps the modulation at zero or more, and fails when the law misses its curves by more than 0.1 in log rms. At ss_cold it now fits to 0.019.
+
+Second circuit fault
+   ``tests/faults/tail_replica_widened.patch`` draws the tail replica 23.3 um wide for 2.33, a slipped decimal point. The phase_margin row catches it: in a first trial run of the loop bench (``signoff sim`` on a copy with the replica 23.3 um wide and its junction areas scaled to match, 2026-12-23) the margin at 10 mA in the 1.1 V range fell to 37.9 degrees at tt, 41.8 at ss_cold and 36.5 at ff_hot, against 61.9, 59.5 and 65.1 on the clean design. The model sees the slip through the replica fit: at tt the tail slice's fitted ratio falls from 11970 to 1770 and its limit rises from 3.0 to 5.8 uA. The model's undershoot moves from 698.7 to 1099.5 mV, and the transistors' from 683.1 to 1060.5 mV, so the model still agrees within 3.7 % (model bench on the patched copy at tt, 2026-12-23).
+
+Records on the model
+   ``make records`` fits a card at each corner through the model bench and runs ``tools/model_records.py`` on them. Every figure below comes from the model, run on the cards of the model bench of 2026-12-23 on 68387f8. The undershoot against step size and edge time is in the first two tables. The fastest edges of the 1.1 V range take the output below 0.1 V, where the testbench's load lets go of its current, so those figures are lower bounds. In the 1.8 V range at 0.1 us the model's dip passes 1.4 V.
+
+   The supply-rejection records fail as a record of the design. At 50 kHz and 30 mA the model reads 43.9 to 50.0 dB over the corners, where the transistors read 30.3 to 35.7 dB on the psr bench. The fit matches the model to the transistors on the load step alone, and the supply's paths into the amplifier's mirrors, the bias and the follower's pull-up are not fitted, so the model's rejection is 10 to 14 dB high. The third table is kept as the model's, and the datasheet's curve of rejection against frequency comes from the transistors.
+
+.. records tables begin
+
+Written by ``tools/model_records.py --table`` (``make records``) from the model bench's cards of 2026-12-23 on 68387f8.
+
+.. table:: Undershoot in mV from the model against step size, 1 us edge (ldo_tt.mod, ldo_ss_cold.mod, ldo_ff_hot.mod)
+
+   =====  ============  ===  =======  ======
+   range  step          tt   ss_cold  ff_hot
+   =====  ============  ===  =======  ======
+   1.1 V  0.1 to 1 mA   244  234      296
+   1.1 V  0.1 to 3 mA   319  314      373
+   1.1 V  0.1 to 10 mA  496  490      569
+   1.1 V  0.1 to 30 mA  699  691      792
+   1.8 V  0.1 to 1 mA   278  268      329
+   1.8 V  0.1 to 3 mA   341  338      394
+   1.8 V  0.1 to 10 mA  516  512      586
+   1.8 V  0.1 to 30 mA  719  716      807
+   =====  ============  ===  =======  ======
+
+.. table:: Undershoot in mV from the model against edge time, 0.1 to 30 mA (ldo_tt.mod, ldo_ss_cold.mod, ldo_ff_hot.mod)
+
+   =====  ======  ======  =======  ======
+   range  edge    tt      ss_cold  ff_hot
+   =====  ======  ======  =======  ======
+   1.1 V  0.1 us  1071 *  1071 *   1078 *
+   1.1 V  0.3 us  978     981      1039 *
+   1.1 V  1 us    699     691      792
+   1.1 V  3 us    497     491      571
+   1.1 V  10 us   323     318      378
+   1.8 V  0.1 us  1448    1452     1561
+   1.8 V  0.3 us  1027    1032     1135
+   1.8 V  1 us    719     716      807
+   1.8 V  3 us    517     513      587
+   1.8 V  10 us   345     342      398
+   =====  ======  ======  =======  ======
+
+The figures marked * took VOUT below 0.1 V, where the testbench's load lets go of its current, so they are lower bounds.
+
+.. table:: Supply rejection in dB from the model, VBAT ripple through the bench's 0.1 Ohm (ldo_tt.mod, ldo_ss_cold.mod, ldo_ff_hot.mod)
+
+   =======  =====  ======  =====  =======  =====  ======
+   corner   range  load    1 kHz  100 kHz  1 MHz  10 MHz
+   =======  =====  ======  =====  =======  =====  ======
+   tt       1.1 V  0.1 mA  60.7   23.9     12.8   20.6
+   tt       1.1 V  1 mA    67.0   27.0     6.2    7.0
+   tt       1.1 V  10 mA   78.9   39.7     18.5   -1.5
+   tt       1.1 V  30 mA   83.4   44.7     25.4   1.9
+   tt       1.8 V  0.1 mA  56.4   22.6     12.9   20.5
+   tt       1.8 V  1 mA    62.5   22.9     6.6    7.2
+   tt       1.8 V  10 mA   74.4   35.2     15.8   0.0
+   tt       1.8 V  30 mA   79.0   40.3     21.9   3.2
+   ss_cold  1.1 V  0.1 mA  61.7   24.4     13.9   21.0
+   ss_cold  1.1 V  1 mA    67.8   27.9     6.7    7.4
+   ss_cold  1.1 V  10 mA   79.4   40.7     19.4   -0.6
+   ss_cold  1.1 V  30 mA   83.9   45.6     26.6   1.6
+   ss_cold  1.8 V  0.1 mA  57.4   23.0     14.1   20.9
+   ss_cold  1.8 V  1 mA    63.3   23.7     7.1    7.7
+   ss_cold  1.8 V  10 mA   74.8   36.2     16.7   1.0
+   ss_cold  1.8 V  30 mA   79.4   41.1     23.1   2.9
+   ff_hot   1.1 V  0.1 mA  58.3   22.6     11.3   20.5
+   ff_hot   1.1 V  1 mA    64.6   24.7     5.0    7.1
+   ff_hot   1.1 V  10 mA   77.4   38.0     16.2   -2.2
+   ff_hot   1.1 V  30 mA   82.1   43.0     23.0   0.4
+   ff_hot   1.8 V  0.1 mA  54.1   21.7     11.4   20.4
+   ff_hot   1.8 V  1 mA    60.1   20.8     5.4    7.3
+   ff_hot   1.8 V  10 mA   72.9   33.5     14.0   -1.1
+   ff_hot   1.8 V  30 mA   77.8   38.7     19.6   1.8
+   =======  =====  ======  =====  =======  =====  ======
+
+.. records tables end
 
 Crossings
 ---------

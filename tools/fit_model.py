@@ -110,8 +110,8 @@ def parse_figures(log, keys, name="deck"):
     return figures
 
 
-def read_table(path):
-    """Read a wrdata file as columns [x, y1, y2, ...] and check it is whole."""
+def read_rows(path):
+    """The numbers of a wrdata file, row by row; missing, garbled, ragged or non-finite content fails."""
     if not os.path.exists(path):
         raise SimError(f"missing {os.path.basename(path)}")
     rows = []
@@ -129,6 +129,12 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise SimError(f"{os.path.basename(path)}: holds nan or inf")
+    return data
+
+
+def read_table(path):
+    """Read a wrdata file of real vectors as columns [x, y1, y2, ...]."""
+    data = read_rows(path)
     # wrdata repeats the scale before every vector
     return np.column_stack([data[:, 0]] + [data[:, k] for k in range(1, data.shape[1], 2)])
 

@@ -124,25 +124,9 @@ def value_at(freq, values, target):
 
 def read_response(path):
     """Frequency and complex VOUT from wrdata of one complex vector (frequency, real, imaginary)."""
-    if not os.path.exists(path):
-        raise fit.SimError(f"missing {os.path.basename(path)}")
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            parts = line.split()
-            if not parts:
-                continue
-            if len(parts) != 3:
-                raise fit.SimError(f"{os.path.basename(path)}: {len(parts)} columns, not 3")
-            try:
-                rows.append([float(part) for part in parts])
-            except ValueError as error:
-                raise fit.SimError(f"{os.path.basename(path)}: unreadable line {line.strip()!r}") from error
-    if len(rows) < 2:
-        raise fit.SimError(f"{os.path.basename(path)}: empty")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise fit.SimError(f"{os.path.basename(path)}: holds nan or inf")
+    data = fit.read_rows(path)
+    if data.shape[1] != 3:
+        raise fit.SimError(f"{os.path.basename(path)}: {data.shape[1]} columns, not 3")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 

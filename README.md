@@ -22,6 +22,8 @@ A folded-cascode error amplifier with a PMOS input pair drives a PMOS source fol
 
 ## Results
 
+The [datasheet](doc/datasheet.rst) gives every row with its typical and worst figures, the pins, the operating conditions and the main curves.
+
 The figures come from `signoff run signoff/ldo.toml` of 2026-12-23 on the committed netlists, with the core (amplifier, buffer, schedule, slope detector, Cc, its segments and C_B) drawn by `layout/ldo_core.py` and extracted with its wiring capacitance, and ldo_bias and ldo_divider as schematics. The corners are those of the lock: tt (3.0 V, 27 C), ss_cold (ss, 2.8 V, 0 C, high resistors and capacitors) and ff_hot (ff, 3.3 V, 85 C, low). Mismatch rows ran 30 fixed-seed samples at tt. The column "from" says whether the row's bench ran the extracted core in the regulator or a block's schematic alone. The rows under the line are the project's own. The same rows on the schematic, before the core was drawn, are compared in the design notes, Layout.
 
 | row | limit | over the corners | worst at | from | status |
@@ -37,7 +39,7 @@ The figures come from `signoff run signoff/ldo.toml` of 2026-12-23 on the commit
 | range_change, 1.1 to 1.8 V within 1 % | 100 us | 5.2 to 5.8 us | ff_hot | extracted core | met |
 | ground_current at 0.1 mA | 100 uA | 55.9 to 59.7 uA | tt, 1.8 V | extracted core | met |
 | startup, within 3 % after a 10 us ramp | 100 us | 73.6 to 99.1 us | ss_cold, 1.8 V | extracted core | met |
-| model_agreement | 15 % | | | | not built |
+| model_agreement, model against transistors on the undershoot | 15 % | 1.76 to 5.93 % | ss_cold | model and extracted core | met |
 | peak_startup, IBIAS or VREF on time or 20 us late | 1.95 V | 1.11 to 1.82 V | tt | extracted core | met |
 | held_off, output while IBIAS or VREF is missing | 0.2 V | 2.0 mV | ff_hot | extracted core | met |
 | peak_range, both directions at 1 and 30 mA | 1.95 V | 1.80 to 1.87 V | ff_hot | extracted core | met |
@@ -93,7 +95,7 @@ make test    # gm/ID tables, layout and its matching check, unit tests, then bot
 
 `signoff` is the project's sign-off tool, which this project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and fault that is not met or not built yet is listed in `signoff/pending`, which `make test` prints. While these stand, the verdict is SIGNOFF OPEN.
 
-`make test` draws the core, checks the placement of its matched devices (`make check-layout`), and runs `signoff run signoff/ldo_core.toml` (DRC, LVS and the loop's margin with the drawn core, about 6 minutes) and then `signoff run signoff/ldo.toml` (every row with the extracted core). The second took 48 minutes of wall time on 8 cores on 2026-12-23, against 8.6 minutes before the core was drawn, because every transient now carries the extracted wiring. Two longer runs stay outside CI: `make settings` runs the sweep of both load-step routes that the design notes tabulate, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes its table into the design notes.
+`make test` draws the core, checks the placement of its matched devices (`make check-layout`), and runs `signoff run signoff/ldo_core.toml` (DRC, LVS and the loop's margin with the drawn core, about 6 minutes) and then `signoff run signoff/ldo.toml` (every row with the extracted core). The second took 65 minutes of wall time on 8 cores on 2026-12-23 with the model bench and two circuit faults, against 8.6 minutes before the core was drawn, because every transient now carries the extracted wiring. Two longer runs stay outside CI: `make settings` runs the sweep of both load-step routes that the design notes tabulate, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes its table into the design notes, `make records` runs the model's records of undershoot and supply rejection at each corner, and `make datasheet` writes the datasheet's table and curves from the last sign-off run.
 
 ## Files
 
@@ -101,11 +103,11 @@ make test    # gm/ID tables, layout and its matching check, unit tests, then bot
 |---|---|
 | cells/ | ldo (top level with the pass device and its replicas), ldo_core, ldo_ea, ldo_buf, ldo_sched (Cc schedule), ldo_slew (slope detector), ldo_bias, ldo_divider |
 | benches/ | one ngspice deck per row, with a shared fixture (battery, reference through 10 kOhm, bias source with 10 MOhm and 1 pF, SEL through 1 kOhm, 200 pF load) |
-| model/ | ldo.va, the regulator's Verilog-A model, a first cut that `tools/fit_model.py` fits to block simulations at one corner (not yet run by sign-off) |
+| model/ | ldo.va, the regulator's Verilog-A model, built with OpenVAF by `make model`; sign-off's model bench fits it at each corner (`tools/fit_model.py`) and compares its load step with the transistors' |
 | layout/ | ldo_core.py, the gdstk script that draws the core from its schematic (`make layout`, written to build/gds) |
 | signoff/ | the two configurations (ldo.toml for the regulator, ldo_core.toml for the drawn core), the locked limits and the pending list |
-| tools/ | gm/ID tables, the phase margin from Tian's probe, settling time and late peak-to-peak, the function bench's settled error, the settings sweep, the crossings run, the matching check of the drawn core, the model's fit, the plots |
-| tests/ | unit tests of those tools, test decks in tests/cases, the planted faults in tests/faults (one in a block, one in the layout script) |
-| doc/ | design review, design notes, the plots of the function bench and of the drawn core |
+| tools/ | gm/ID tables, the phase margin from Tian's probe, settling time and late peak-to-peak, the function bench's settled error, the settings sweep, the crossings run, the matching check of the drawn core, the model's fit and its records, the datasheet's table and plots |
+| tests/ | unit tests of those tools, test decks in tests/cases, the planted faults in tests/faults (two in circuits, one in the layout script) |
+| doc/ | the datasheet with its curves, design review, design notes, the plots of the function bench and of the drawn core |
 
 The gm/ID tables of the 5 V devices (tt, ss_cold and ff_hot, L of 0.5 to 20 um) are written to build/gmid by `make` and are not committed.
