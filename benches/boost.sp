@@ -15,7 +15,7 @@ ikick xdut.xcore.xslew_sense 0 pwl(0 0 10u 0 10.005u 3u 10.2u 3u 10.205u 0)
 .control
 set num_threads=1
 save v(vout) v(xdut.xcore.xslew_on) v(xdut.tail)
-tran 2n 20u
+tran 2n 20u 0 10n
 meas tran before avg v(vout) from=8u to=10u
 meas tran highest max v(vout) from=10u to=20u
 meas tran lowest min v(vout) from=10u to=20u

@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 20n 450u uic
+tran 20n 450u 0 50n uic
 
 * the settled points and their nominal outputs are read from function.dat
 wrdata function.dat v(vout)

@@ -23,7 +23,7 @@ itrk vbat trk {trk}
 
 * dc loop that parks B at 1.5 V, leaving an error of offset/(1 + gain)
 efb fb 0 vol='v(vref) - (v(b) - 1.5)'
-xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok fold_fb ready ldo_ea
+xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok fold_fb ready waking vref_soft ldo_ea
 
 .control
 set num_threads=1

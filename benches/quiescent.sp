@@ -10,7 +10,7 @@ vdemand demand 0 {iload}
 .control
 set num_threads=1
 save i(vgnd) v(vout)
-tran 10n 60u
+tran 10n 60u 0 50n
 meas tran ground avg i(vgnd) from=40u to=60u
 let microamps = ground * 1e6
 echo "ignd_ua = $&microamps"

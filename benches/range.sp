@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 10n 140u
+tran 10n 140u 0 50n
 wrdata vout.dat v(vout)
 .endc
 .end

@@ -12,7 +12,7 @@ vnominal nominal 0 {1.1+0.7*sel}
 .control
 set num_threads=1
 save v(vout) v(nominal)
-tran 1n 40u
+tran 1n 40u 0 20n
 wrdata vout.dat v(vout)
 meas tran nominal find v(nominal) at=1u
 meas tran before find v(vout) at=5u

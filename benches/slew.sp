@@ -63,10 +63,10 @@ let spike_ua = spike * 1e6
 echo "spike_ua = $&spike_ua"
 
 * detector decisions, as the level of its switch line
-meas tran on_fall05 max v(xslew.on) from=20u to=23.9u
-meas tran on_rise05 max v(xslew.on) from=24u to=29.9u
-meas tran on_fall3 max v(xslew.on) from=30u to=30.5u
-meas tran on_rise3 max v(xslew.on) from=40u to=40.5u
+meas tran on_fall05 max v(on) from=20u to=23.9u
+meas tran on_rise05 max v(on) from=24u to=29.9u
+meas tran on_fall3 max v(on) from=30u to=30.5u
+meas tran on_rise3 max v(on) from=40u to=40.5u
 let quiet = max(on_fall05, on_rise05)
 let fires = min(on_fall3, on_rise3)
 echo "quiet_on_v = $&quiet"
@@ -107,7 +107,7 @@ let on_fc = q_on * 1e15
 echo "charge_on_fc = $&on_fc"
 
 * lockout after the 30 us event, from the switches opening
-meas tran switch_off when v(xslew.on)=1.5 fall=1 from=30u
+meas tran switch_off when v(on)=1.5 fall=1 from=30u
 meas tran lock_end when v(xslew.lock)=1.5 fall=1 from=30u
 let lockout_us = (lock_end - switch_off) * 1e6
 echo "lockout_us = $&lockout_us"
@@ -122,7 +122,7 @@ echo "late_max_na = $&late2_na"
 
 * ringing from 70 us, fires counted on the switch line
 let window = (time gt 70u) & (time lt 89u)
-let up = (v(xslew.on) gt 1.5) * window
+let up = (v(on) gt 1.5) * window
 let count = length(up)
 let step = up[1,count-1] - up[0,count-2]
 let fires = mean(step gt 0) * (count - 1)

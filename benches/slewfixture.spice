@@ -21,4 +21,4 @@ vside bout 0 0.35
 
 rdrive ramp vout 1
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=10
-xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout ldo_slew
+xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout sense on hold held ldo_slew

@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout)
 * 170 us, so that a bias or reference 20 us late still settles in the run
-tran 10n 170u uic
+tran 10n 170u 0 50n uic
 meas tran held max v(vout) from=0 to=19u
 echo "off_v = $&held"
 wrdata vout.dat v(vout)

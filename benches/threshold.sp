@@ -12,11 +12,11 @@ vramp ramp 0 pwl(0 1.1 5u 1.1 5.8u 0.7 8u 0.7 8.8u 1.1 12u 1.1 12.1u 0.8 24u 0.8
 
 .control
 set num_threads=1
-save v(xslew.on)
+save v(on)
 tran 2n 26u 0 5n
-meas tran on_slow max v(xslew.on) from=5u to=11.9u
-meas tran on_fall max v(xslew.on) from=12u to=12.5u
-meas tran on_rise max v(xslew.on) from=24u to=24.5u
+meas tran on_slow max v(on) from=5u to=11.9u
+meas tran on_fall max v(on) from=12u to=12.5u
+meas tran on_rise max v(on) from=24u to=24.5u
 let quiet = on_slow
 let fires = min(on_fall, on_rise)
 echo "quiet_on_v = $&quiet"

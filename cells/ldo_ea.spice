@@ -1,4 +1,4 @@
-.subckt ldo_ea VBAT VSS VREF FB B A TAIL TRK VBP VBN VCP VCN BIAS_OK FOLD_FB READY
+.subckt ldo_ea VBAT VSS VREF FB B A TAIL TRK VBP VBN VCP VCN BIAS_OK FOLD_FB READY WAKING VREF_SOFT
 
 * soft start, 5 us on the reference
 * the sink bias and the mirror stacks charge tens of pF from about 1 uA and settle
@@ -6,9 +6,9 @@
 * reference at VSS, so the loop wakes balanced at VOUT = 0 and follows the ramp
 * 250 kOhm and 20 pF rather than 1 MOhm and 5 pF, so that the tail ripple coupled
 * through the input device's gate moves vref_soft less
-xrsoft VREF vref_soft VSS sky130_fd_pr__res_high_po w=0.35 l=275
-xcsoft vref_soft VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xsoftclamp vref_soft waking VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsoft VREF VREF_SOFT VSS sky130_fd_pr__res_high_po w=0.35 l=275
+xcsoft VREF_SOFT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xsoftclamp VREF_SOFT WAKING VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror_ok rises once a copy of the mirror carries more than an eighth unit,
 * near a third of its settled current
 xmirsense mirror_ok mirror VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,14 +17,14 @@ xmirsink mirror_ok VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=
 * ready latch, set once by mirror_ok and re-armed only by a loss of bias
 * a load step can starve the mirror for a moment, and a hold that followed
 * mirror_ok would then pin B at VBAT and leave the loop dead under load
-xwakeset waking mirror_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwakeup waking VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwakekeep waking READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrearm waking BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwakeset WAKING mirror_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwakeup WAKING VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwakekeep WAKING READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm WAKING BIAS_OK VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * waking follows the battery ramp, so the latch powers up not ready
-xcwake VBAT waking sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xreadyp READY waking VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreadyn READY waking VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcwake VBAT WAKING sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xreadyp READY WAKING VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreadyn READY WAKING VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdwake B READY VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fixed tail, a tenth of the vbp unit (0.1 uA)
@@ -32,7 +32,7 @@ xtail TAIL VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 p
 
 * input pair, 200 um2 each for offset, weak inversion up to 3 uA
 xinfb FOLD_FB FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
-xinref A vref_soft TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
+xinref A VREF_SOFT TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=2 ad=58 as=58 pd=400.6 ps=400.6
 
 * sink bias, 1.3 uA into a long diode
 * three units rather than one, so the 30 pF of stack gates charges in about 15 us

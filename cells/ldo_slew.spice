@@ -1,9 +1,9 @@
-.subckt ldo_slew VBAT VSS VOUT SEL BIAS_OK READY IPASS VBP VBN TAIL BFB BOUT
+.subckt ldo_slew VBAT VSS VOUT SEL BIAS_OK READY IPASS VBP VBN TAIL BFB BOUT SENSE ON HOLD HELD
 
 * sense capacitor, 0.85 pF
 * sized against the half-unit thresholds below, so that both directions trip
 * near 1.1 V/us at tt
-xsense VOUT sense sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
+xsense VOUT SENSE sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
 
 * common-gate bias, about 0.6 uA
 xbias_src cg_gate VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -13,8 +13,8 @@ xbias_p VSS VSS cg_mid cg_mid sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.
 * class-ab common-gate input, eight times the bias loop
 * both devices answer the sense current, so the input lag is Cs over the sum
 * of their gm, about 10 ns at 3 uA
-xcg_n up cg_gate sense VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcg_p down VSS sense sense sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=8 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcg_n up cg_gate SENSE VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcg_p down VSS SENSE SENSE sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=8 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * l=4 for matching; at l=1 a third of the mismatch samples fired at 0.5 V/us
 xup up up VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdown down down VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,14 +80,14 @@ xfire_na fire_b trip fire_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 a
 xfire_nb fire_1 arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold timer, about 1 us
-xhold_charge hold fire_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhold_drain hold VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_cap hold VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xhold_charge HOLD fire_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold_drain HOLD VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_cap HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * switch timer, hold plus ramp
-xswitch_charge held fire_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswitch_drain held VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_cap held VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xswitch_charge HELD fire_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch_drain HELD VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswitch_cap HELD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * lockout timer
 * it is charged for as long as the boost is on and runs down about 5 us
@@ -99,25 +99,25 @@ xlock_drain3 lock_2 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=
 xlock_cap lock VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * boost on
-xheld_pa held_b held VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xheld_pa held_b HELD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xheld_pb held_b enable VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xheld_na held_b held held_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xheld_na held_b HELD held_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xheld_nb held_1 enable VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xon_pa on fire_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xon_pb on held_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xon_na on fire_b on_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xon_pa ON fire_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xon_pb ON held_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xon_na ON fire_b on_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xon_nb on_1 held_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xon_inv_p on_b on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xon_inv_n on_b on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon_inv_p on_b ON VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xon_inv_n on_b ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ramp after the hold
 * fire_b keeps the line linked while the hold timer is still charging
-xhold_inv_p hold_b hold VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_inv_n hold_b hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlink_pa link on VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_inv_p hold_b HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_inv_n hold_b HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlink_pa link ON VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlink_pb link hold_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlink_pc link fire_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlink_na link on link_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlink_na link ON link_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlink_nb link_1 hold_b link_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlink_nc link_2 fire_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xramp_inv_p ramp link VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -171,10 +171,10 @@ xramp_sink2 ramp_2 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0
 * folding sinks, matched halves
 * the half-size dummies on the opposite phase take back the switch charge
 xsink_fb BFB boost_gate fb_s VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfb_sw fb_s on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb_sw fb_s ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfb_dummy fb_s on_b fb_s VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_out BOUT boost_gate out_s VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xout_sw out_s on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout_sw out_s ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_dummy out_s on_b out_s VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail source, twice one sink
@@ -189,6 +189,6 @@ xtail_diode tail_diode tail_diode tail_diode_s VBAT sky130_fd_pr__pfet_g5v0d10v5
 xtail_diode_sw tail_diode_s VSS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail TAIL tail_diode tail_s VBAT sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xtail_sw tail_s on_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail_dummy tail_s on tail_s VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_dummy tail_s ON tail_s VBAT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends ldo_slew

@@ -33,6 +33,7 @@ VIA3, MET4, CAPM, HVI = (70, 44), (71, 20), (89, 44), (75, 20)
 NSDM, PSDM, NPC, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (86, 20), (66, 13)
 MET3_LABEL = (70, 5)
 
+BLOCKS = ("xea", "xbuf", "xsched", "xslew")
 PORTS = "VBAT VSS VREF FB VOUT PG TAIL TRK VBP VBN VCP VCN BIAS_OK SNS IPASS SEL".split()
 
 # ---------------------------------------------------------------- netlist
@@ -486,11 +487,19 @@ def draw_row(devices, kind, entries, drawn):
     return c, pins, x - GAP, parts
 
 
+def net_order(net):
+    """Sort key of a net. A block's net that the core names for the benches'
+    probes (xea_waking for xea.waking) keeps the place of its block's nets, so
+    that naming it moves no track."""
+    block, sep, rest = net.partition("_")
+    return f"{block}.{rest}" if sep and block in BLOCKS else net
+
+
 def left_edge(spans):
     """Tracks for the spans {net: (lo, hi)}: each net takes the lowest track
     that is free from lo to hi."""
     ends, track = [], {}
-    for net, (lo, hi) in sorted(spans.items(), key=lambda t: (t[1][0], t[0])):
+    for net, (lo, hi) in sorted(spans.items(), key=lambda t: (t[1][0], net_order(t[0]))):
         for t, end in enumerate(ends):
             if end + 0.8 < lo:
                 ends[t] = hi
@@ -524,7 +533,7 @@ def build(devices, floorplan, ports, name="ldo_core"):
     # fraction of a microamp, and the long way round slowed them
     riser_x = {}
     risers = []            # (lower row, x) of each riser drawn
-    for n, r in sorted(where.items()):
+    for n, r in sorted(where.items(), key=lambda t: net_order(t[0])):
         lo_row = min(r)
         if (n in ports or len(r) != 2 or max(r) != lo_row + 1
                 or floorplan[lo_row][0] == "passive" or floorplan[lo_row + 1][0] == "passive"):
@@ -535,8 +544,8 @@ def build(devices, floorplan, ports, name="ldo_core"):
             x = snap(x + RISER_PITCH)
         risers.append((lo_row, x))
         riser_x[n] = x
-    trunk_nets = sorted(n for n, r in where.items()
-                        if (len(r) > 1 or n in ports) and n not in riser_x)
+    trunk_nets = sorted((n for n, r in where.items()
+                         if (len(r) > 1 or n in ports) and n not in riser_x), key=net_order)
     # B must follow the battery for the supply rejection: its trunk runs
     # between VBAT and VBP, which do too, rather than beside A and BIAS_OK
     trunk_nets.remove("B")

@@ -67,12 +67,34 @@ def test_gate_wiring_is_the_two_estimates():
 
 # known curves fitted back
 
-def test_levenberg_marquardt_recovers_an_exponential():
+def test_least_squares_recovers_an_exponential():
     x = np.linspace(0, 2, 40)
     y = 3.0 * np.exp(-1.7 * x)
-    params, cost = fit.levenberg_marquardt(lambda p: p[0] * np.exp(-p[1] * x) - y, [1.0, 1.0])
+    params, cost = fit.least_squares_fit(lambda p: p[0] * np.exp(-p[1] * x) - y, [1.0, 1.0])
     assert params == pytest.approx([3.0, 1.7], rel=1e-6)
     assert cost < 1e-15
+
+
+def test_least_squares_scales_tiny_parameters():
+    x = np.linspace(0, 2, 40)
+    y = 2e-12 * np.exp(-1.7 * x)
+    params, _ = fit.least_squares_fit(lambda p: (p[0] * np.exp(-p[1] * x) - y) / 1e-12, [1e-12, 1.0],
+                                      scale=[1e-12, 0.1])
+    assert params == pytest.approx([2e-12, 1.7], rel=1e-6)
+
+
+def test_least_squares_keeps_to_its_bounds():
+    x = np.linspace(0, 2, 40)
+    y = 3.0 * np.exp(-1.7 * x)
+    params, cost = fit.least_squares_fit(lambda p: p[0] * np.exp(-p[1] * x) - y, [1.0, 1.0],
+                                         upper=[2.0, np.inf])
+    assert params[0] <= 2.0
+    assert cost > 1e-3
+
+
+def test_least_squares_start_outside_bounds_fails():
+    with pytest.raises(fit.SimError):
+        fit.least_squares_fit(lambda p: p, [1.0], lower=[2.0])
 
 
 def test_pass_fit_recovers_its_own_law():

@@ -11,11 +11,12 @@ import sys
 import tomllib
 
 import numpy as np
+from scipy import optimize
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN_OVER_Q = 8.617333262e-5
-SIM_TIMEOUT = 600
 MAX_LOG_RMS = 0.1
+METHOD = "dogbox"
 RUN_MARK = ".fit_run"
 
 BLOCK_CONTROL = ".control\nset num_threads=1\n"
@@ -73,11 +74,7 @@ def run_deck(workdir, name, text, keys=(), tables=()):
         path = os.path.join(workdir, table)
         if os.path.exists(path):
             os.remove(path)
-    try:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir,
-                                capture_output=True, text=True, timeout=SIM_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise SimError(f"{name}: ngspice ran past {SIM_TIMEOUT} s") from error
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(workdir, name + ".log"), "w") as handle:
         handle.write(log)
@@ -141,42 +138,33 @@ def read_table(path):
 
 # numerics
 
-def levenberg_marquardt(residual, start, iterations=200, scale=None):
-    """Least squares by Levenberg-Marquardt with a forward-difference Jacobian."""
-    params = np.array(start, dtype=float)
-    scale = np.ones_like(params) if scale is None else np.asarray(scale, dtype=float)
-    error = residual(params)
-    cost = float(error @ error)
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((error.size, params.size))
-        for k in range(params.size):
-            step = 1e-6 * max(abs(params[k]), scale[k])
-            trial = params.copy()
-            trial[k] += step
-            jacobian[:, k] = (residual(trial) - error) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ error
-        improved = False
-        for _ in range(30):
-            system = normal + damping * np.diag(np.diag(normal) + 1e-30)
-            try:
-                delta = -np.linalg.solve(system, gradient)
-            except np.linalg.LinAlgError:
-                damping *= 10
-                continue
-            trial = params + delta
-            trial_error = residual(trial)
-            trial_cost = float(trial_error @ trial_error)
-            if np.isfinite(trial_cost) and trial_cost < cost:
-                params, error, cost = trial, trial_error, trial_cost
-                damping = max(damping / 3, 1e-12)
-                improved = True
-                break
-            damping *= 10
-        if not improved or np.all(np.abs(delta) <= 1e-10 * (np.abs(params) + scale)):
-            break
-    return params, cost
+def least_squares_fit(residual, start, scale=None, lower=None, upper=None, evaluations=4000):
+    """Least squares by scipy's dogleg method with box bounds, in parameters
+    divided by their scale, so that the finite differences suit each one.
+
+    The trust-region reflective method stalled on the boost reference's fit,
+    whose ratio and gate shift trade against each other, once the shift was
+    bounded; the dogleg method reaches the minimum of the unbounded fit.
+
+    Returns the parameters and the sum of squared residuals. A fit that ends
+    without converging within the evaluation count still returns its best
+    point; the callers judge it by its cost.
+    """
+    start = np.asarray(start, dtype=float)
+    scale = np.ones_like(start) if scale is None else np.abs(np.asarray(scale, dtype=float))
+    lower = np.full_like(start, -np.inf) if lower is None else np.asarray(lower, dtype=float)
+    upper = np.full_like(start, np.inf) if upper is None else np.asarray(upper, dtype=float)
+    if np.any(start < lower) or np.any(start > upper):
+        raise SimError(f"fit start {start} lies outside its bounds")
+
+    def scaled(u):
+        return np.asarray(residual(u * scale), dtype=float)
+
+    result = optimize.least_squares(scaled, start / scale, bounds=(lower / scale, upper / scale),
+                                    method="dogbox", max_nfev=evaluations,
+                                    ftol=1e-12, xtol=1e-12, gtol=1e-12)
+    error = scaled(result.x)
+    return result.x * scale, float(error @ error)
 
 
 def best_fit(candidates):
@@ -300,10 +288,12 @@ def fit_pass(data, ut):
         return np.log(pass_law(params, vsg, vsd, ut) / current)
 
     # slow devices in the cold settle only from the high threshold, and a poor
-    # start trades mobility for channel-length modulation
-    candidates = [levenberg_marquardt(residual, [ispec, vt, 1.4, theta, 0.05, 0.02],
-                                      scale=[1e-3, 0.1, 0.1, 0.1, 0.01, 0.01])
-                  for ispec in (1e-3, 1e-2) for vt in (0.8, 1.0, 1.2) for theta in (0.3, 3.0)]
+    # start trades mobility for channel-length modulation; the law has a second
+    # valley at strong mobility reduction, which only the largest theta reaches
+    candidates = [least_squares_fit(residual, [ispec, vt, 1.4, theta, 0.05, 0.02],
+                                    scale=[1e-3, 0.1, 0.1, 0.1, 0.01, 0.01],
+                                    lower=[1e-9, -np.inf, 0.501, 0.0, 0.0, -np.inf])
+                  for ispec in (1e-3, 1e-2) for vt in (0.8, 1.0, 1.2) for theta in (0.3, 3.0, 30.0)]
     params, cost = best_fit(candidates)
     rms = math.sqrt(cost / current.size)
     if rms > MAX_LOG_RMS:
@@ -317,8 +307,8 @@ def fit_pass(data, ut):
             return np.full(cap_vsg.size, 1e3)
         return (low + high / (1 + np.exp(-(cap_vsg - centre) / width)) - cgs) / cgs.max()
 
-    cap, _ = levenberg_marquardt(cap_residual, [cgs.min(), cgs.max() - cgs.min(), 0.9, 0.08],
-                                 scale=[1e-12, 1e-12, 0.1, 0.01])
+    cap, _ = least_squares_fit(cap_residual, [cgs.min(), cgs.max() - cgs.min(), 0.9, 0.08],
+                               scale=[1e-12, 1e-12, 0.1, 0.01], lower=[-np.inf, -np.inf, -np.inf, 0.0051])
     working = (cap_vsg >= 0.7) & (cap_vsg <= 1.1)
     fitted = dict(zip(["pass_ispec", "pass_vt", "pass_n", "pass_theta", "pass_lambda", "pass_dibl"], params))
     fitted.update(pass_cgs0=cap[0], pass_cgs1=cap[1], pass_cvt=cap[2], pass_cw=cap[3],
@@ -392,7 +382,8 @@ def fit_replica(law, vsg, ipass, current, clip=True):
         return np.log((clipped(model, limit) if clip else model) / current)
 
     limits = (current.max(), 3 * current.max()) if clip else (1.0,)
-    candidates = [levenberg_marquardt(residual, [start, shift, limit], scale=[start * 0.01, 0.01, 1e-7])
+    candidates = [least_squares_fit(residual, [start, shift, limit], scale=[start * 0.01, 0.01, 1e-7],
+                                    lower=[start * 1e-6, -0.5, 1e-12], upper=[np.inf, 0.5, np.inf])
                   for limit in limits for shift in (0.0, 0.05)]
     (ratio, shift, limit), cost = best_fit(candidates)
     return float(ratio), float(shift), float(limit) if clip else math.inf, math.sqrt(cost / current.size)
@@ -450,7 +441,8 @@ def fit_follower(rows, ut):
             return np.full(keep.sum(), 1e3)
         return np.log(follower_law(params, vb[keep], vpg[keep], ut) / current[keep])
 
-    candidates = [levenberg_marquardt(residual, [ispec, 0.97, 0.6, 1.4], scale=[1e-4, 0.1, 0.1, 0.1])
+    candidates = [least_squares_fit(residual, [ispec, 0.97, 0.6, 1.4], scale=[1e-4, 0.1, 0.1, 0.1],
+                                    lower=[1e-12, -np.inf, -np.inf, 0.501])
                   for ispec in (1e-5, 1e-4, 1e-3)]
     params, cost = best_fit(candidates)
     ispec, gain, vt, n = params
@@ -470,9 +462,9 @@ def ea_netlist(corner, vb):
     text += f"vbat vbat 0 {corner.vdd}\n" + bias_lines()
     text += f"vref vref 0 0.6\nvfb fb 0 0.6\nvb b 0 {vb}\n"
     text += "itail vbat tail 0\nitrk vbat trk 0\nibfb foldfb 0 0\niba a 0 0\n"
-    text += "xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok foldfb ready ldo_ea\n"
+    text += "xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok foldfb ready waking vref_soft ldo_ea\n"
     # the ready latch is set, as after power-up
-    text += "rwoke xea.waking 0 100k\n"
+    text += "rwoke waking 0 100k\n"
     return text
 
 
@@ -532,8 +524,9 @@ def fit_ea(data, ut):
             return np.full(current.size, 1e3)
         return (ea_current(params, vd, tail, sink, ret, ut) - current) * weight
 
-    candidates = [levenberg_marquardt(residual, [1.8, 0.0, 1e-7, isink, 0.85, 5e-8],
-                                      scale=[0.1, 1e-3, 1e-7, 1e-7, 0.1, 1e-8])
+    candidates = [least_squares_fit(residual, [1.8, 0.0, 1e-7, isink, 0.85, 5e-8],
+                                    scale=[0.1, 1e-3, 1e-7, 1e-7, 0.1, 1e-8],
+                                    lower=[0.501, -np.inf, 1e-13, 1e-13, -np.inf, 1e-13])
                   for isink in (0.7e-6, 1.2e-6)]
     params, cost = best_fit(candidates)
     out = data["out"]
@@ -596,7 +589,8 @@ def fit_division(cases, ut):
 
         z_mid = np.abs(case["z"]).max()
         start = [1 / z_mid, 1e-6, 0.5e-12, 0.02 / z_mid]
-        params, _ = levenberg_marquardt(residual, start, scale=[1e-5, 1e-7, 1e-13, 1e-7])
+        params, _ = least_squares_fit(residual, start, scale=[1e-5, 1e-7, 1e-13, 1e-7],
+                                      lower=[1e-12, 1e-12, 1e-18, 1e-15])
         per_load.append(params)
     per_load = np.array(per_load)
     current = np.array([case["icas"] for case in cases])
@@ -607,10 +601,12 @@ def fit_division(cases, ut):
         ispec, n = p
         if ispec <= 0 or n <= 0.2:
             return np.full(gm.size, 1e3)
-        u = 2 * np.log(np.expm1(np.sqrt(current / ispec)))
+        # ln(e^x - 1) as x + ln(1 - e^-x), which does not overflow at small ispec
+        root = np.sqrt(current / ispec)
+        u = 2 * (root + np.log(-np.expm1(-root)))
         return np.log(ispec * ekv_slope(u) / (n * ut) / gm)
 
-    candidates = [levenberg_marquardt(residual, [ispec, 1.0], scale=[1e-6, 0.1])
+    candidates = [least_squares_fit(residual, [ispec, 1.0], scale=[1e-6, 0.1], lower=[1e-12, 0.201])
                   for ispec in (3e-7, 3e-6, 3e-5)]
     (ispec, n), cost = best_fit(candidates)
     tau = float(np.exp(np.mean(np.log(per_load[:, 1]))))
@@ -627,8 +623,8 @@ def bench_node_b(corner, workdir):
     text += f"vbat vbat 0 {corner.vdd}\n" + bias_lines()
     text += "vref vref 0 0.6\nvfb fb 0 0.6\nvb b 0 dc 1.3 ac 1\nvpg pg 0 2.15\n"
     text += f"itail vbat tail {1e-3 / TAIL_RATIO}\nitrk vbat trk {1e-3 / TRACK_RATIO}\n"
-    text += "xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok foldfb ready ldo_ea\n"
-    text += "rwoke xea.waking 0 100k\nxbuf vbat 0 b pg vbp bias_ok ldo_buf\n"
+    text += "xea vbat 0 vref fb b a tail trk vbp vbn vcp vcn bias_ok foldfb ready waking vref_soft ldo_ea\n"
+    text += "rwoke waking 0 100k\nxbuf vbat 0 b pg vbp bias_ok ldo_buf\n"
     text += "xcb vbat b sky130_fd_pr__cap_mim_m3_1 w=26 l=26\n"
     text += BLOCK_CONTROL + "ac lin 1 1meg 1meg\n"
     text += ("let cb = -imag(i(vb))/(2*pi*1e6)\nlet cgs = imag(i(vpg))/(2*pi*1e6)\n"
@@ -654,8 +650,8 @@ def slew_netlist(corner):
 
 def bench_slew(corner, workdir):
     text = corner.preamble("slope detector threshold") + slew_netlist(corner)
-    text += "vout vout 0 1.1\nikick xslew.sense 0 0\n"
-    text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout ldo_slew\n"
+    text += "vout vout 0 1.1\nikick sense 0 0\n"
+    text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout sense on hold held ldo_slew\n"
     # 20 nA steps, because every point of the detector's dc solution costs gmin
     # stepping; a sweep that starts from rest and walks down is slower still
     text += BLOCK_CONTROL + "dc ikick -3u 3u 0.02u\nwrdata slew_trip.dat v(xslew.trip)\n.endc\n.end\n"
@@ -667,7 +663,7 @@ def bench_slew(corner, workdir):
     # held nodes shows as tens of uA in their sources
     text = corner.preamble("slope detector boost") + slew_netlist(corner)
     text += ".option method=gear\nvout vout 0 pwl(0 1.1 2u 1.1 2.2u 0.5 12u 0.5)\n"
-    text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout ldo_slew\n"
+    text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout sense on hold held ldo_slew\n"
     text += BLOCK_CONTROL
     for k, ipass in enumerate(SLEW_IPASS):
         text += f"alter iipass dc = {ipass}\ntran 2n 8u 0 5n\nwrdata boost_{k}.dat i(vtail) i(vfold) i(vside)\n"
@@ -702,7 +698,7 @@ def fit_slew(data):
         model = gain * ipass * clip / np.hypot(ipass, clip)
         return (model - sink) / sink.max()
 
-    (gain, clip), _ = levenberg_marquardt(residual, [0.4, 5e-6], scale=[0.1, 1e-6])
+    (gain, clip), _ = least_squares_fit(residual, [0.4, 5e-6], scale=[0.1, 1e-6], lower=[-np.inf, 1e-12])
     ratio = float(np.sum(tail * sink) / np.sum(sink * sink))
     # the hold capacitor is full when the slope ends and the boost is half on at
     # slew_von of that charge; the delay also holds the input lag to the trip
@@ -782,7 +778,9 @@ def step_bench(main, workdir, dut_lines, guess_lines, corner, tag):
     title, body = step.split("\n", 1)
     body = body.replace(".include fixture.spice", f".include fixture_{tag}.spice")
     body = body.replace(".include guess.spice", f".include guess_{tag}.spice")
-    body = body.replace("tran 1n 40u\n", "tran 1n 40u\nwrdata step_" + tag + ".dat v(vout)\n", 1)
+    if "wrdata vout.dat v(vout)\n" not in body:
+        raise SimError("step.sp no longer writes vout.dat")
+    body = body.replace("wrdata vout.dat v(vout)\n", f"wrdata step_{tag}.dat v(vout)\n", 1)
     return f"{title}\n{corner.header}\n{corner.settings}{body}"
 
 
@@ -806,12 +804,6 @@ def top_level(main):
 def transistor_step(main, workdir, corner, netlist):
     with open(os.path.join(main, "benches", "guess.spice")) as handle:
         guess = handle.read()
-    with open(netlist) as handle:
-        cells = handle.read()
-    # the bench's guess names nodes of the flat drawn core; a schematic core is nested
-    if not re.search(r"\bxea_waking\b", cells):
-        guess = guess.replace("xdut.xcore.xea_", "xdut.xcore.xea.").replace("xdut.xcore.xsched_",
-                                                                              "xdut.xcore.xsched.")
     dut = f".include {netlist}\n{top_level(main)}\nxdut vbat vssdut vout vref ibias sel ldo"
     text = step_bench(main, workdir, dut, guess, corner, "transistor")
     figures = run_deck(workdir, "step_transistor", text, ["undershoot_mv"], ["step_transistor.dat"])
@@ -864,8 +856,7 @@ def build_model(workdir):
     source = os.path.join(ROOT, "model", "ldo.va")
     target = os.path.join(workdir, "ldo.va")
     shutil.copy(source, target)
-    result = subprocess.run(["openvaf", "ldo.va"], cwd=workdir, capture_output=True, text=True,
-                            timeout=SIM_TIMEOUT)
+    result = subprocess.run(["openvaf", "ldo.va"], cwd=workdir, capture_output=True, text=True)
     osdi = os.path.join(workdir, "ldo.osdi")
     if result.returncode != 0 or not os.path.exists(osdi):
         raise SimError("openvaf failed: " + (result.stderr or result.stdout).strip()[:400])

@@ -66,11 +66,11 @@ def hysteresis(length):
 
 # route A, the slope detector's boost
 def hold(width):
-    return [mim("ldo_slew.spice", "xhold_cap", "hold VSS", 15.7, width)]
+    return [mim("ldo_slew.spice", "xhold_cap", "HOLD VSS", 15.7, width)]
 
 
 def sense(width):
-    return [mim("ldo_slew.spice", "xsense", "VOUT sense", 20.4, width)]
+    return [mim("ldo_slew.spice", "xsense", "VOUT SENSE", 20.4, width)]
 
 
 def tracking(length):
