@@ -61,7 +61,7 @@ Operating conditions
 Characteristics
 ---------------
 
-The rows and their limits are the specification's, with the project's own rows after them. The figures come from ``signoff run signoff/ldo.toml`` of 2026-12-23 on 68387f8. The core (amplifier, follower, Cc schedule, slope detector, Cc, its segments and C_B) was drawn by ``layout/ldo_core.py`` and extracted with the capacitance of its wiring, and ldo_bias and ldo_divider ran as schematics. The corners are tt (3.0 V, 27 C), ss_cold (slow devices, 2.8 V, 0 C, high resistors and capacitors) and ff_hot (fast devices, 3.3 V, 85 C, low resistors and capacitors). "Typical" is the worst point at tt and "worst" the worst point over the corners, with its corner and bench parameters (sel 1 is the 1.8 V range, iload and iend the load). The column "from" says whether the bench ran the regulator with the extracted core, one block's schematic alone, or the Verilog-A model against the extracted core. A row marked open is listed in ``signoff/pending`` with its figure.
+The rows and their limits are the specification's, with the project's own rows after them. The figures come from ``signoff run signoff/ldo.toml`` in ``.ci/run`` on a clean clone of 13f68d9, 2026-12-23. The core (amplifier, follower, Cc schedule, slope detector, Cc, its segments and C_B) was drawn by ``layout/ldo_core.py`` and extracted with the capacitance of its wiring, and ldo_bias and ldo_divider ran as schematics. The corners are tt (3.0 V, 27 C), ss_cold (slow devices, 2.8 V, 0 C, high resistors and capacitors) and ff_hot (fast devices, 3.3 V, 85 C, low resistors and capacitors). "Typical" is the worst point at tt and "worst" the worst point over the corners, with its corner and bench parameters (sel 1 is the 1.8 V range, iload and iend the load). The column "from" says whether the bench ran the regulator with the extracted core, one block's schematic alone, or the Verilog-A model against the extracted core. A row marked open is listed in ``signoff/pending`` with its figure.
 
 .. include:: datasheet_table.rst
 
@@ -73,7 +73,7 @@ The ground current at 0.1 mA, with the load returned apart and taken from a tran
 Curves
 ------
 
-Every curve below but the model's comes from ``signoff run signoff/ldo.toml`` of 2026-12-23 on 68387f8, with the extracted core, and is drawn by ``tools/plot_datasheet.py`` (``make datasheet``) from the data files that the benches wrote. The layout is drawn by ``tools/plot_layout.py`` from the core's GDS.
+Every curve below but the model's comes from the same run of 13f68d9, with the extracted core, and is drawn by ``tools/plot_datasheet.py`` (``make datasheet``) from the data files that the benches wrote. The layout is drawn by ``tools/plot_layout.py`` from the core's GDS.
 
 .. figure:: datasheet/step.png
 
@@ -110,7 +110,7 @@ Every curve below but the model's comes from ``signoff run signoff/ldo.toml`` of
 Behavioural model
 -----------------
 
-``model/ldo.va`` is a Verilog-A model of the regulator for ngspice, built with OpenVAF (``make model``). Its parameters are fitted at each corner to simulations of the blocks alone and to the drawn core's wiring by ``tools/fit_model.py``, which sign-off runs as its model bench. In the run above its undershoot on the 0.1 to 30 mA step in the 1.1 V range differs from the transistors' by 2.30 % at tt (698.74 against 683.06 mV), 5.93 % at ss_cold (690.75 against 652.09 mV) and 1.76 % at ff_hot (791.60 against 805.76 mV), against the 15 % that the model_agreement row allows. The model leaves out the ready latch, the hold-off while BIAS_OK is low, the detector's lockout and blanking and the schedule's hysteresis, so it describes a regulator that has powered up. It does not ring after the boost ends as the transistors do, so it is no model of the overshoot or the settling, and its supply rejection reads 10 to 14 dB higher than the transistors' because its supply paths are not fitted. The design notes (Behavioural model) give its records of undershoot against step size and edge time.
+``model/ldo.va`` is a Verilog-A model of the regulator for ngspice, built with OpenVAF (``make model``). Its parameters are fitted at each corner to simulations of the blocks alone and to the drawn core's wiring by ``tools/fit_model.py``, which sign-off runs as its model bench. In the run above its undershoot on the 0.1 to 30 mA step in the 1.1 V range differs from the transistors' by 2.59 % at tt (702.01 against 684.32 mV), 6.71 % at ss_cold (696.13 against 652.34 mV) and 1.51 % at ff_hot (795.62 against 807.86 mV), against the 15 % that the model_agreement row allows. The model leaves out the ready latch, the hold-off while BIAS_OK is low, the detector's lockout and blanking and the schedule's hysteresis, so it describes a regulator that has powered up. It does not ring after the boost ends as the transistors do, so it is no model of the overshoot or the settling, and its supply rejection reads 10 to 14 dB higher than the transistors' because its supply paths are not fitted. The design notes (Behavioural model) give its records of undershoot against step size and edge time.
 
 Not run
 -------

@@ -384,11 +384,170 @@ Testbench
 - At VBAT = 0 the operating point of the start-up transient came out with VOUT near -9 V. The start-up and function benches now start from rest (``uic``), as a power-up from a dead battery does.
 - An ideal 100 uA sink drags VOUT negative before the regulator is up, which a digital core never does. In the benches that start from rest, the load current is scaled by tanh(VOUT/50 mV), which is exact at any regulated level.
 - In the load bench the DC sweep lost convergence above a few milliamps. It now takes two operating points.
-- An operating point of the whole regulator has several valid solutions. The ready latch held not ready gives one with the pass device off, and under ngspice's HSPICE-compatible mode, which signoff sets, gmin stepping failed at some loads and mismatch samples. The benches that take an operating point include ``guess.spice``: 100 kOhm on the latch's set node, which stands for the latch having powered up, and node sets near regulation and at the schedule's state for the load. The sign-off configuration also lets ngspice fall back on 150 us of start-up transient (``optran``) where the other methods fail, because its default of 10 us ends before the latch and the soft start. signoff notes where that fallback was used.
+- An operating point of the whole regulator has several valid solutions. The ready latch held not ready gives one with the pass device off, and under ngspice's HSPICE-compatible mode, which signoff sets, gmin stepping failed at some loads and mismatch samples. The benches that take an operating point include ``guess.spice``: 100 kOhm on the latch's set node, which stands for the latch having powered up, and node sets near regulation and at the schedule's state for the load. The sign-off configurations skip gmin stepping and let ngspice fall back on 300 us of start-up transient (``optran``) where source stepping fails (see Run time). signoff notes where that fallback was used.
 - Every bench now draws its load through tanh(VOUT/50 mV), so that no operating point search finds VOUT tens of volts below ground.
 - A ``.nodeset`` in the shared fixture acted as an initial condition under ``uic`` in that mode and started VOUT at 1.4 V in the start-up bench (scratch). Node sets are kept out of the fixture.
 - The loop bench holds the schedule's state with a current source of its own on each comparator node (10 kOhm against the chosen level), and holds the slope boost on by pulling its hold and switch timers to VBAT through 100 kOhm. With the parameter left at its free value the sources carry no current.
 - The function bench first built its settled error with ngspice's ``compose`` from expressions such as ``$&v1/1.1``. These were not evaluated, so the bench printed 0.215 % at tt while the sample 35 us after the 30 mA step read -2.5 mV. The error is now computed by ``tools/sampled.py`` from the waveform, with tests that include a collapsed output. Every function figure before that change was wrong, including the passes that drove the choices above, which were checked again on the printed samples.
+
+Run time
+--------
+
+Before this section's changes the whole of ``.ci/run`` took 59 to 65 minutes on 8 cores, and 81 on a loaded machine, against an aim of 30. Two causes held most of it, and both lay in the benches and the sign-off settings rather than in the circuit.
+
+- A ``tran`` without TMAX never steps further than TSTEP, so every transient stepped at 1 to 20 ns through the quiet microseconds. Every transient deck now gives its TMAX (table below).
+- Every operating point on the extracted core failed Newton's first pass, then failed dynamic and true gmin stepping (about 15 s together), and then either finished by source stepping (3 to 4 s) or fell back on the start-up transient (about 22 s). A loop run takes three operating points and cost 50 to 190 s. Node sets do not mend the first pass. On the loop bench at 0.1 mA it converged only with PG, B, A and FOLD_FB set within a few millivolts of the answer, and a guess fitted to the operating points of the lock's three corners (23 mV off at worst) still missed at 36 of 60 loop points. Both configurations now skip gmin stepping (``optran 1 0 1``), and the loop bench prints its own operating point only when run with ``--at diagnose=1``.
+
+Rows whose runs were the same circuit under another parameter set are split, so that every run serves every row that reads it. step_overshoot and late_step now take the 0.1 to 30 mA step of the undershoot and peak_step rows, and step_overshoot_small and late_step_small the steps to 1 and 10 mA. peak_startup takes the start-up row's on-time runs and peak_startup_late the late ones, and peak_range and late_range take the range row's 1 mA run and its 30 mA companion, with peak_range_down and late_range_down for the change back. Each corner now runs 6 step runs instead of 8, 6 start-up runs instead of 8 and 4 range runs instead of 5. The divider fault is caught by function_typical, one function run at tt, instead of by the accuracy row's 120 operating points.
+
+.. list-table:: Transient settings of each bench
+   :header-rows: 1
+
+   * - bench
+     - before
+     - now
+   * - step, release
+     - ``tran 1n 40u``
+     - ``tran 1n 40u 0 20n``
+   * - range
+     - ``tran 10n 140u``
+     - ``tran 10n 140u 0 50n``
+   * - startup
+     - ``tran 10n 170u uic``
+     - ``tran 10n 170u 0 50n uic``
+   * - function
+     - ``tran 20n 450u uic``
+     - ``tran 20n 450u 0 50n uic``
+   * - quiescent
+     - ``tran 10n 60u``
+     - ``tran 10n 60u 0 50n``
+   * - boost
+     - ``tran 2n 20u``
+     - ``tran 2n 20u 0 10n``
+   * - slew, threshold
+     - ``tran 1n 125u 0 5n``, ``tran 2n 26u 0 5n``
+     - unchanged
+
+The table below compares every figure that each bench printed at tt, extracted core, between ``signoff sim signoff/ldo.toml BENCH --corner tt --samples 0`` on 4205867 and on this tree (both of 2026-12-23). The comparison was made by a script over the printed figures of both logs, and the largest move of each bench is given. Every move over 1 % comes from the failure below.
+
+.. list-table:: Figures at tt before and after (extracted core)
+   :header-rows: 1
+
+   * - bench
+     - figures
+     - largest move
+     - where
+   * - boost
+     - 16
+     - 0.30 %
+     - late_pp_mv at 30 mA, 0.912 to 0.909 mV
+   * - dc
+     - 1
+     - 0.00 %
+     - error_pct, 0.0220 %
+   * - function
+     - 4
+     - 0.00 %
+     - error_pct, 0.0751 %
+   * - headroom
+     - 8
+     - 0.03 %
+     - ea_gain_db at 30 mA, 66.24 to 66.26 dB
+   * - load
+     - 1
+     - 384 %
+     - load_reg_mv, 0.196 to 0.949 mV (unsettled start, below)
+   * - loop
+     - 198
+     - 2.7 % (1.3 % on the margin)
+     - 0.1 mA in the 1.8 V range, margin 73.36 to 72.43 degrees, dc gain 109.4 to 106.4 dB (unsettled start); elsewhere 0.1 % at most
+   * - offset
+     - 1
+     - 0.24 %
+     - offset_mv, 0.1350 to 0.1353 mV
+   * - psr, quiescent, slew, threshold
+     - 4, 4, 58, 5
+     - 0.00 %
+     -
+   * - range
+     - 12
+     - 0.19 %
+     - settle_us at 30 mA, 1.572 to 1.575 us
+   * - release
+     - 22
+     - 0.72 %
+     - dip_v in the 1.1 V range, 9.98 to 9.91 mV (dip_mv 1090.0 to 1090.1)
+   * - startup
+     - 24
+     - 0.10 %
+     - off_v with IBIAS late, 1.673 to 1.672 mV
+   * - step, 1.1 V range
+     - 39
+     - 0.34 %
+     - ring_pct at 10 mA, 68.93 to 68.69 %
+   * - step, 1.8 V range
+     - 39
+     - 34 %
+     - overshoot_mv at 30 mA, 695.8 to 461.7 mV; peak_v 2.496 to 2.262 V; undershoot_mv 918.1 to 904.7 mV (unsettled start)
+
+Unsettled start
+   The start-up transient that stands in for a failed operating point ran 150 us, and it had not settled. At 0.1 mA in the 1.8 V range, where source stepping fails, it left VOUT 1.2 mV short of the operating point. The load bench read 0.196 mV of load regulation from it where the settled start gives 0.949 mV (tt, extracted), the 1.8 V range's steps started from it and read 696 mV of overshoot after the 30 mA step where the settled start gives 462 mV, and the loop bench read 73.36 degrees where the settled point gives 72.43. The first trial of the faster settings moved from the 150 us transient to source stepping at that loop point and so showed the move first. On the schematic the load bench read 3.995 mV after 150 us and 0.952 mV after 300 us and after 600 us of transient, so the fallback now runs 300 us. The figures of earlier sign-off runs that came through the fallback in the 1.8 V range at light load are wrong by as much as these; only the ones that moved by more than 1 % at tt are listed here.
+
+Probe names in the two views
+   ``benches/guess.spice`` and the loop and boost benches named the extracted core's flat nets (xdut.xcore.xea_waking). In the schematic the same net is xdut.xcore.xea.waking, so every bench that included the guess failed under ``--schematic``. The nets that benches probe (the ready latch's set node, the soft reference, the schedule's comparators, and the slope detector's sense and timer nodes) are now ports of their blocks and nets of ldo_core, named as Magic's flat extraction named them, so one name serves both views. The layout script orders its tracks and trunks by net name, so it sorts such a net with its block's own nets, and the drawn core is the same polygon for polygon as that of 4205867 (compared with gdstk). ``signoff sim signoff/ldo.toml BENCH --corner tt --schematic`` now runs every bench, the model bench included (2026-12-23).
+
+Fits by scipy
+   ``tools/fit_model.py`` fits with ``scipy.optimize.least_squares`` in place of its own Levenberg-Marquardt loop, in parameters divided by their scale and within bounds where the old residuals returned a penalty. The trust-region reflective method stalled on the boost reference's fit (0.268 in log rms where the old fit reached 0.012), because its ratio and gate shift trade against each other once the shift is bounded, so the fit uses the dogleg method with box bounds. The pass device's law has a second valley at strong mobility reduction, which the old loop reached from the starts given and the new one reaches only from a third start of theta (30). No tool of the project bounds a simulation by wall-clock seconds any more, so a run that hangs is ended by signoff's own time-out.
+
+.. list-table:: The model's fit before (own Levenberg-Marquardt, 4205867) and after (scipy), ``signoff sim signoff/ldo.toml model`` of 2026-12-23, extracted core
+   :header-rows: 1
+
+   * - corner
+     - pass fit, log rms
+     - replica fits, log rms
+     - other fits
+     - model undershoot
+     - transistor undershoot
+     - agreement
+   * - tt
+     - 0.01749, unchanged
+     - 0.02887, unchanged
+     - unchanged
+     - 698.74 to 702.01 mV
+     - 683.06 to 684.32 mV
+     - 2.30 to 2.59 %
+   * - ss_cold
+     - 0.01892 to 0.01736
+     - 0.02705 to 0.02653
+     - unchanged
+     - 690.75 to 696.13 mV
+     - 652.09 to 652.34 mV
+     - 5.93 to 6.71 %
+   * - ff_hot
+     - 0.01530, unchanged
+     - 0.00835, unchanged
+     - unchanged
+     - 791.60 to 795.62 mV
+     - 805.76 to 807.86 mV
+     - 1.76 to 1.51 %
+
+At tt and ff_hot every fitted parameter is the same to the six digits that the card prints, and the undershoots moved by the step bench's TMAX alone (0.2 to 0.5 %). At ss_cold the pass fit now lands in the better valley (theta 36.6 against 2.37, threshold 1.210 V against 1.112 V), the boost reference's ratio moves from 6712 to 6733 and the tail and tracking ratios by 1.9 and 2.5 %. The model's undershoot there rises by 0.78 %, and the agreement figure, a difference of two undershoots, moves from 5.93 to 6.71 %.
+
+.. list-table:: Wall time of ``.ci/run`` on a clean clone of 13f68d9, 8 cores, empty HOME, 2026-12-23
+   :header-rows: 1
+
+   * - part
+     - wall time
+   * - set-up, tables, layout, matching check and unit tests
+     - 40 s
+   * - ``signoff run signoff/ldo_core.toml``
+     - 67 s
+   * - ``signoff run signoff/ldo.toml``
+     - 19 min 56 s
+   * - whole
+     - 21 min 44 s
+
+The models configuration spent 130 CPU-minutes on 392 runs. The accuracy row's 120 mismatch operating points took the most (46 CPU-minutes, up to 96 s each), because source stepping fails on many samples and each then pays the 300 us transient. Then come the loop bench (19 CPU-minutes over 66 runs), the start-up bench (15), step (11), range (11) and function (7.5, the longest single runs at 134 to 158 s). The model bench took 78 to 149 s a corner, against about 6 minutes before.
 
 Supply rejection
 ----------------
@@ -564,13 +723,13 @@ The model bench of ``signoff/ldo.toml`` runs ``tools/fit_model.py`` at each corn
      - 805.76 mV
      - 1.76 %
 
-The model bench took about 6 minutes a corner on one core, of which the transistors' load step on the extracted core was about 4. The undershoot is set mostly by the Ahuja path: in the first fit at tt, 20 % more C_B took the model's undershoot from 660 to 794 mV, and with the boost removed it reached 1032 mV. The model does not ring after the boost ends, where the transistors ring by about 180 mV, and it gives about 2 mV of overshoot against their 417 mV at tt, so it is not a model of the overshoot or the settling.
+The model bench took about 6 minutes a corner on one core, of which the transistors' load step on the extracted core was about 4, before the step bench gave its TMAX; it now takes 78 to 149 s (Run time). The undershoot is set mostly by the Ahuja path: in the first fit at tt, 20 % more C_B took the model's undershoot from 660 to 794 mV, and with the boost removed it reached 1032 mV. The model does not ring after the boost ends, where the transistors ring by about 180 mV, and it gives about 2 mV of overshoot against their 417 mV at tt, so it is not a model of the overshoot or the settling.
 
 Replicas off their width ratios
    The replica slices are 2.33 to 28 um wide against 100 um fingers of the pass device, so they fall in other bins of the kit's models, whose thresholds differ. At tt the tail slice gives one part in about 12000 of the pass current with its gate 38 mV stronger, and its limiter caps it at 3.0 uA (2.2 uA at 29 mA), where the drawn ratio of 6000 would give 5 uA. The tracking slice gives one part in 2020 and is capped at 15.6 uA, about 10 uA at 29 mA against the 30 uA of a 1:1000 copy. The boost reference is one part in 6430 with a 64 mV shift, so it runs from 1/1830 of the pass current at 0.25 mA to 1/4700 at 115 mA. The first model took the drawn ratios. It now fits each slice from the block simulation of the top level's devices (``replicas`` in the fit folder), which is also how the second circuit fault reaches it.
 
 Trip sweep under the regulator's settings
-   Run by sign-off, ldo_slew's dc trip sweep ran past the fit's 600 s limit at every corner, where the same deck took 25 s alone. Sign-off's init file sets the hsa behaviour and a 150 us transient for an operating point that fails, which the regulator's power-up needs, and every hard point of the detector's sweep paid for both. An ``optran`` line in the deck's control section did not undo the init file's. The block decks now run in a folder of their own whose init file sets one thread and nothing else, and the regulator's load steps keep sign-off's settings. The sweep takes 20 nA steps from -3 to 3 uA, which interpolation resolves to well under the 50 nA width of the model's trip.
+   Run by sign-off, ldo_slew's dc trip sweep ran past the fit's 600 s limit at every corner, where the same deck took 25 s alone. Sign-off's init file sets the hsa behaviour and a 150 us transient for an operating point that fails, which the regulator's power-up needs, and every hard point of the detector's sweep paid for both. An ``optran`` line in the deck's control section did not undo the init file's. The block decks now run in a folder of their own whose init file sets one thread and nothing else, and the regulator's load steps keep sign-off's settings. The fit has since lost its wall-clock limit altogether (Run time). The sweep takes 20 nA steps from -3 to 3 uA, which interpolation resolves to well under the 50 nA width of the model's trip.
 
 Pass device fit at ss_cold
    The first fit at ss_cold gave a negative channel-length modulation and no mobility reduction, 0.213 in log rms against 0.018 at tt, and OpenVAF's bounds stopped the card in ngspice. The fit started from thresholds of 0.8 and 1 V, and the slow devices in the cold settle only from 1.2 V. It now starts from three thresholds and two mobility factors, keeps the modulation at zero or more, and fails when the law misses its curves by more than 0.1 in log rms. At ss_cold it now fits to 0.019.

@@ -34,7 +34,7 @@ The architecture (Bouvane regulator architecture) was reviewed before any design
    * - At ff_hot the pass device conducts from a battery near 1 V, before the amplifier has headroom, so VOUT follows the battery at first.
      - minor
      - The architecture no longer claims that the pass device stays off until 2.1 V. The peak of VOUT is held under 1.95 V, the limit of the core's 1.8 V devices.
-     - row peak_startup in both ranges, with IBIAS and VREF on time and late; row startup.
+     - rows peak_startup (IBIAS and VREF on time) and peak_startup_late in both ranges; row startup.
    * - A load release from 30 to 0.1 mA in 1 us in the 1.8 V range needs PG to rise quickly, and the output can overshoot past 1.95 V. No row looked at the peak after a load step.
      - serious
      - A release bench was added, and its peak is held under 1.95 V.
@@ -42,7 +42,7 @@ The architecture (Bouvane regulator architecture) was reviewed before any design
    * - When the battery ramps while IBIAS is absent, every amplifier and buffer current is off and only capacitances set B and PG, so the pass device can conduct with no regulation.
      - serious
      - ldo_bias gives BIAS_OK, low while no bias current flows. PMOS switches on BIAS_OK pull B and PG to VBAT until the bias arrives.
-     - rows held_off and peak_startup with IBIAS 20 us late and with VREF 20 us late.
+     - rows held_off and peak_startup_late with IBIAS 20 us late and with VREF 20 us late.
 
 Second and third rounds
 -----------------------
@@ -60,11 +60,11 @@ The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43
    * - A path that injects only the current of a slope detector above its threshold throws away 1 to 2 pC over a 1 us edge, and goes idle once the loop slows the fall of VOUT.
      - serious
      - Nothing is injected into B or PG. The slope detector (ldo_slew) raises the amplifier's tail and both folding branches for about 1 us instead, so that the amplifier, steered by the error, moves B through the whole edge.
-     - rows undershoot and step_overshoot (step bench, steps to 1, 10 and 30 mA); rows slew_quiet and slew_fires.
+     - rows undershoot, step_overshoot (to 30 mA) and step_overshoot_small (to 1 and 10 mA); rows slew_quiet and slew_fires.
    * - Above its threshold a slope-triggered injection is a linear path of gain 4 to 8 whose two halves set each other off, and its charge follows the slope rather than what the pass device needs.
      - serious
      - Ruled out. Route A boosts the amplifier; route B schedules Cc linearly with the pass current.
-     - rows late_step, late_release, late_range and late_boost (late peak-to-peak under 10 mV); row step_overshoot; range bench at 30 mA in both directions.
+     - rows late_step, late_step_small, late_release, late_range, late_range_down and late_boost (late peak-to-peak under 10 mV); row step_overshoot; range bench at 30 mA in both directions.
    * - The detector's response was counted from the wrong instant. From the start of a 30 mA/us edge the threshold alone takes 6.7 to 13.3 ns, and its lag comes on top.
      - serious
      - The timing is counted from the start of the edge, with a window of 1.0 to 1.3 V/us. The detector built reaches half its boost 28 to 55 ns after the edge, so the row is open.
@@ -88,11 +88,11 @@ The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43
    * - With the boost on, the light-load loop loses its margin and its ringing can re-fire the detector.
      - serious
      - The boost scales with the unfiltered pass current (a 1:5000 slice), a lockout of about 5 us follows each hold, and the boost ends on a ramp.
-     - row phase_margin_boost at 0.1, 1 and 30 mA; rows late_boost and late_step.
+     - row phase_margin_boost at 0.1, 1 and 30 mA; rows late_boost, late_step and late_step_small.
    * - Range changes under route B slew inside the detector's window, and no bench ran a 30 mA step in the 1.8 V range.
      - serious
      - The detector is blanked for about 3 us after either SEL edge. The range bench runs both directions at 1 and 30 mA, and the step bench runs the 1.8 V range.
-     - rows peak_range, late_range and peak_step.
+     - rows peak_range, peak_range_down, late_range, late_range_down and peak_step.
    * - The boost's own switching moves VOUT by Q/Cc when the tail and the sinks do not move together.
      - serious
      - Each sink rises by half the tail's boost from one gate line, and the boost ends on a ramp. The tail still runs 1.5 to 2.5 % above the two sinks, which at 30 mA moves VOUT by 14.5 to 28.4 mV, so the row is open.
@@ -126,7 +126,7 @@ The first cut changed the architecture in the first four places below, and the r
    * - After power-up the amplifier's large matched devices take some 20 us to bias. Released earlier, the loop wakes far from balance and VOUT follows the battery.
      - serious
      - Soft start on the reference (250 kOhm, 20 pF) and a ready latch that holds B at VBAT until the amplifier's mirror carries a third of its current.
-     - rows startup, peak_startup and held_off.
+     - rows startup, peak_startup, peak_startup_late and held_off.
    * - The plan removes C_B and leaves B with its parasitic capacitance. Measured with C_B at 0.5 pF and below, the tracking currents race B through a 30 mA step, the output goes to the battery and then stays collapsed for 20 to 30 us, and the function row fails (11 % at tt, 99 % at ss_cold). With no C_B, 0.25 pF of Cc left 21 to 51 degrees above 0.2 mA (measured before the booster was damped).
      - serious
      - C_B stays at 1.5 pF, and route B raises Cc instead (1.18, 0.8 and 0.5 pF), which keeps the light-load Ahuja gain near 0.8.

@@ -53,9 +53,11 @@ def make_run(root, core="ldo_core.spice"):
                        freq, 0.03 * (1 + freq / 1e5), header=False)
             for load in ("100u", "30m"):
                 write_loop(str(root / "spec" / "loop" / f"{corner}_iload_{load}_sel_{sel}" / "loop.dat"))
+        # the change up is named as the range row's run, the change down with down=1
         for down in (0, 1):
             for load in ("1m", "30m"):
-                write_wave(str(root / "spec" / "range" / f"{corner}_down_{down}_iload_{load}" / "vout.dat"),
+                name = f"{corner}_down_1_iload_{load}" if down else f"{corner}_iload_{load}"
+                write_wave(str(root / "spec" / "range" / name / "vout.dat"),
                            time, np.where(time < 20e-6, 1.1 + 0.7 * down, 1.8 - 0.7 * down))
     return root
 

@@ -148,7 +148,9 @@ def plot_startup(run, corners, label, path):
 def plot_range(run, corners, label, path):
     loads = {"1m": ("1 mA", "--"), "30m": ("30 mA", "-")}
     directions = {0: "1.1 to 1.8 V", 1: "1.8 to 1.1 V"}
-    curves = {(corner, down, load): waveform(run, "range", [f"{corner}_down_{down}_iload_{load}"])
+    # the change up is the range row's own run, named without down=0
+    curves = {(corner, down, load): waveform(run, "range", [f"{corner}_down_{down}_iload_{load}"]
+                                             + ([f"{corner}_iload_{load}"] if down == 0 else []))
               for down in directions for corner in corners for load in loads}
     figure, axes = new_figure(1, 2, sharex=True, sharey=True)
     for axis, down in zip(axes, directions):

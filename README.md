@@ -24,32 +24,35 @@ A folded-cascode error amplifier with a PMOS input pair drives a PMOS source fol
 
 The [datasheet](doc/datasheet.rst) gives every row with its typical and worst figures, the pins, the operating conditions and the main curves.
 
-The figures come from `signoff run signoff/ldo.toml` of 2026-12-23 on the committed netlists, with the core (amplifier, buffer, schedule, slope detector, Cc, its segments and C_B) drawn by `layout/ldo_core.py` and extracted with its wiring capacitance, and ldo_bias and ldo_divider as schematics. The corners are those of the lock: tt (3.0 V, 27 C), ss_cold (ss, 2.8 V, 0 C, high resistors and capacitors) and ff_hot (ff, 3.3 V, 85 C, low). Mismatch rows ran 30 fixed-seed samples at tt. The column "from" says whether the row's bench ran the extracted core in the regulator or a block's schematic alone. The rows under the line are the project's own. The same rows on the schematic, before the core was drawn, are compared in the design notes, Layout.
+The figures come from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of 13f68d9 (2026-12-23), with the core (amplifier, buffer, schedule, slope detector, Cc, its segments and C_B) drawn by `layout/ldo_core.py` and extracted with its wiring capacitance, and ldo_bias and ldo_divider as schematics. The corners are those of the lock: tt (3.0 V, 27 C), ss_cold (ss, 2.8 V, 0 C, high resistors and capacitors) and ff_hot (ff, 3.3 V, 85 C, low). Mismatch rows ran 30 fixed-seed samples at tt. The column "from" says whether the row's bench ran the extracted core in the regulator or a block's schematic alone. The rows under the line are the project's own. The same rows on the schematic, before the core was drawn, are compared in the design notes, Layout.
 
 | row | limit | over the corners | worst at | from | status |
 |---|---|---|---|---|---|
 | function_typical, settled output error | 3 % | 0.075 % | tt | extracted core | met |
-| function | 3 % | 0.075 to 0.259 % | ss_cold | extracted core | met |
+| function | 3 % | 0.075 to 0.261 % | ss_cold | extracted core | met |
 | phase_margin, 0.1 to 30 mA, both ranges | 45 deg min | 49.4 to 74.0 deg | ss_cold, 30 mA, 1.1 V | extracted core | met |
 | phase_margin_core, the same in signoff/ldo_core.toml | 45 deg min | 49.4 to 74.0 deg | ss_cold, 30 mA, 1.1 V | extracted core | met |
-| undershoot, 0.1 to 30 mA in 1 us, 1.1 V | 100 mV | 652 to 806 mV | ff_hot | extracted core | open |
+| undershoot, 0.1 to 30 mA in 1 us, 1.1 V | 100 mV | 652 to 808 mV | ff_hot | extracted core | open |
 | accuracy, both ranges, 0.1 and 30 mA | 3 % | 1.05 % worst sample | tt, 0.1 mA, 1.8 V | extracted core | met |
-| load_regulation, 1.8 V | 10 mV | 0.20 to 1.08 mV | ss_cold | extracted core | met |
+| load_regulation, 1.8 V | 10 mV | 0.94 to 1.08 mV | ss_cold | extracted core | met |
 | psr at 50 kHz and 30 mA | 30 dB min | 30.3 to 35.7 dB | ff_hot, 1.8 V | extracted core | met |
 | range_change, 1.1 to 1.8 V within 1 % | 100 us | 5.2 to 5.8 us | ff_hot | extracted core | met |
 | ground_current at 0.1 mA | 100 uA | 55.9 to 59.7 uA | tt, 1.8 V | extracted core | met |
 | startup, within 3 % after a 10 us ramp | 100 us | 73.6 to 99.1 us | ss_cold, 1.8 V | extracted core | met |
-| model_agreement, model against transistors on the undershoot | 15 % | 1.76 to 5.93 % | ss_cold | model and extracted core | met |
-| peak_startup, IBIAS or VREF on time or 20 us late | 1.95 V | 1.11 to 1.82 V | tt | extracted core | met |
+| model_agreement, model against transistors on the undershoot | 15 % | 1.51 to 6.71 % | ss_cold | model and extracted core | met |
+| peak_startup, IBIAS and VREF on time | 1.95 V | 1.11 to 1.82 V | tt | extracted core | met |
+| peak_startup_late, IBIAS or VREF 20 us late | 1.95 V | 1.11 to 1.82 V | tt | extracted core | met |
 | held_off, output while IBIAS or VREF is missing | 0.2 V | 2.0 mV | ff_hot | extracted core | met |
-| peak_range, both directions at 1 and 30 mA | 1.95 V | 1.80 to 1.87 V | ff_hot | extracted core | met |
-| late_range, last 5 us of a range change | 10 mV | 0 mV | | extracted core | met |
+| peak_range, 1.1 to 1.8 V at 1 and 30 mA | 1.95 V | 1.83 to 1.87 V | ff_hot | extracted core | met |
+| peak_range_down, 1.8 to 1.1 V at 1 and 30 mA | 1.95 V | 1.80 V | ff_hot | extracted core | met |
+| late_range and late_range_down, last 5 us of a range change | 10 mV | 0 mV | | extracted core | met |
 | peak_release, 30 to 0.1 mA in 1 us, 1.8 V | 1.95 V | 2.38 to 2.57 V | ff_hot | extracted core | open |
 | release_dip, below nominal after the peak | 100 mV | 1090 to 1460 mV | ff_hot, 1.8 V | extracted core | open |
 | late_release, last 5 us after a release | 10 mV | 1.7 to 7.8 mV | ss_cold, 1.8 V | extracted core | met |
-| step_overshoot, above nominal after the dip, steps to 1, 10 and 30 mA | 100 mV | 40 to 870 mV | ff_hot, 30 mA, 1.1 V | extracted core | open |
+| step_overshoot, above nominal after the dip of the 0.1 to 30 mA step | 100 mV | 306 to 870 mV | ff_hot, 1.1 V | extracted core | open |
+| step_overshoot_small, the same after steps to 1 and 10 mA | 100 mV | 40 to 683 mV | ff_hot, 10 mA, 1.8 V | extracted core | open |
 | peak_step, 0.1 to 30 mA, 1.8 V | 1.95 V | 2.11 to 2.66 V | ff_hot | extracted core | open |
-| late_step, last 5 us after a load step | 10 mV | under 0.06 mV | | extracted core | met |
+| late_step and late_step_small, last 5 us after a load step | 10 mV | under 0.06 mV | | extracted core | met |
 | phase_margin_schedule_low, 0.14 mA in either state | 45 deg min | 48.7 to 67.8 deg | ff_hot | extracted core | met |
 | phase_margin_schedule_high, 0.28 mA in either state | 45 deg min | 52.1 to 72.4 deg | ff_hot | extracted core | met |
 | phase_margin_boost, boost held on at 0.1, 1 and 30 mA | 45 deg min | 44.3 to 71.6 deg | ff_hot, 1 mA, 1.1 V | extracted core | open |
@@ -95,7 +98,7 @@ make test    # gm/ID tables, layout and its matching check, unit tests, then bot
 
 `signoff` is the project's sign-off tool, which this project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and fault that is not met or not built yet is listed in `signoff/pending`, which `make test` prints. While these stand, the verdict is SIGNOFF OPEN.
 
-`make test` draws the core, checks the placement of its matched devices (`make check-layout`), and runs `signoff run signoff/ldo_core.toml` (DRC, LVS and the loop's margin with the drawn core, about 6 minutes) and then `signoff run signoff/ldo.toml` (every row with the extracted core). The second took 65 minutes of wall time on 8 cores on 2026-12-23 with the model bench and two circuit faults, against 8.6 minutes before the core was drawn, because every transient now carries the extracted wiring. Two longer runs stay outside CI: `make settings` runs the sweep of both load-step routes that the design notes tabulate, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes its table into the design notes, `make records` runs the model's records of undershoot and supply rejection at each corner, and `make datasheet` writes the datasheet's table and curves from the last sign-off run.
+`make test` draws the core, checks the placement of its matched devices (`make check-layout`), and runs `signoff run signoff/ldo_core.toml` (DRC, LVS and the loop's margin with the drawn core, about a minute) and then `signoff run signoff/ldo.toml` (every row with the extracted core, the model bench and two circuit faults, about 20 minutes). The whole of `.ci/run` took 21 minutes 44 seconds of wall time on 8 cores on a clean clone of 13f68d9 (2026-12-23); the design notes, Run time, give the parts and the longest benches. While designing, `signoff sim signoff/ldo.toml BENCH --corner tt --schematic` runs any bench on the schematic at about a fifth of the extracted run's time. Longer runs stay outside CI: `make settings` runs the sweep of both load-step routes that the design notes tabulate, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes its table into the design notes, `make records` runs the model's records of undershoot and supply rejection at each corner, and `make datasheet` writes the datasheet's table and curves from the last sign-off run.
 
 ## Files
 
