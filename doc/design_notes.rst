@@ -396,7 +396,7 @@ Run time
 Before this section's changes the whole of ``.ci/run`` took 59 to 65 minutes on 8 cores, and 81 on a loaded machine, against an aim of 30. Two causes held most of it, and both lay in the benches and the sign-off settings rather than in the circuit.
 
 - A ``tran`` without TMAX never steps further than TSTEP, so every transient stepped at 1 to 20 ns through the quiet microseconds. Every transient deck now gives its TMAX (table below).
-- Every operating point on the extracted core failed Newton's first pass, then failed dynamic and true gmin stepping (about 15 s together), and then either finished by source stepping (3 to 4 s) or fell back on the start-up transient (about 22 s). A loop run takes three operating points and cost 50 to 190 s. Node sets do not mend the first pass. On the loop bench at 0.1 mA it converged only with PG, B, A and FOLD_FB set within a few millivolts of the answer, and a guess fitted to the operating points of the lock's three corners (23 mV off at worst) still missed at 36 of 60 loop points. Both configurations now skip gmin stepping (``optran 1 0 1``), and the loop bench prints its own operating point only when run with ``--at diagnose=1``.
+- Every operating point on the extracted core failed Newton's first pass, then failed dynamic and true gmin stepping (15 to 18 s together), and then either finished by source stepping (3 to 4 s) or fell back on the start-up transient (about 22 s). A loop run takes three operating points and cost 50 to 190 s. Node sets do not mend the first pass. On the dc and loop benches at 0.1 mA it converged only with PG, B, A and FOLD_FB set within a few millivolts of the answer, and a guess fitted to the operating points of the lock's three corners (23 mV off at worst) still missed at 36 of 60 loop points. Both configurations now skip gmin stepping (``optran 1 0 1``), and the loop bench prints its own operating point only when run with ``--at diagnose=1``.
 
 Rows whose runs were the same circuit under another parameter set are split, so that every run serves every row that reads it. step_overshoot and late_step now take the 0.1 to 30 mA step of the undershoot and peak_step rows, and step_overshoot_small and late_step_small the steps to 1 and 10 mA. peak_startup takes the start-up row's on-time runs and peak_startup_late the late ones, and peak_range and late_range take the range row's 1 mA run and its 30 mA companion, with peak_range_down and late_range_down for the change back. Each corner now runs 6 step runs instead of 8, 6 start-up runs instead of 8 and 4 range runs instead of 5. The divider fault is caught by function_typical, one function run at tt, instead of by the accuracy row's 120 operating points.
 
