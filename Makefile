@@ -22,7 +22,8 @@ build/gmid/done: tools/gmid.py | $(PY)
 # the drawn core, from its script and the schematic it reads
 layout: build/gds/ldo_core.gds
 
-build/gds/ldo_core.gds: layout/ldo_core.py cells/ldo_core.spice cells/ldo_ea.spice cells/ldo_buf.spice cells/ldo_sched.spice cells/ldo_slew.spice | $(PY)
+build/gds/ldo_core.gds: layout/ldo_core.py cells/ldo_core.spice cells/ldo_ea.spice cells/ldo_buf.spice cells/ldo_sched.spice \
+		cells/ldo_slew.spice cells/ldo_slope.spice | $(PY)
 	$(PY) layout/ldo_core.py --out $@
 
 # the behavioural model, which sign-off loads through [spice] osdi
@@ -60,7 +61,7 @@ signoff: tables layout model pending
 
 test: tables check-layout unit signoff
 
-# load-step figures and margins against the settings of both routes, outside CI
+# load-step figures and margins against settings of the assist and the schedule, outside CI
 settings: layout
 	$(PY) tools/settings.py --out build/settings -j $(JOBS)
 

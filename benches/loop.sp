@@ -1,5 +1,5 @@
 Bouvane loop bench
-.param sel=0 iload=100u late=0 segs=-1 boost=0 diagnose=0
+.param sel=0 iload=100u late=0 segs=-1 diagnose=0
 .include fixture.spice
 .include guess.spice
 
@@ -11,10 +11,6 @@ vdemand demand 0 {iload}
 .param holding={segs < 0 ? 0 : 1}
 bhold2 xdut.xcore.xsched_cmp2 0 i={holding}*(v(xdut.xcore.xsched_cmp2) - {vdd*(segs > 1.5)})/10k
 bhold1 xdut.xcore.xsched_cmp1 0 i={holding}*(v(xdut.xcore.xsched_cmp1) - {vdd*(segs > 0.5)})/10k
-
-* slope boost held on, its hold and switch timers pulled to VBAT
-bboosthold xdut.xcore.xslew_hold 0 i={boost}*(v(xdut.xcore.xslew_hold) - {vdd})/100k
-bboostheld xdut.xcore.xslew_held 0 i={boost}*(v(xdut.xcore.xslew_held) - {vdd})/100k
 
 * Tian's probe replaces the wire from the buffer to the pass gates, which every
 * loop crosses; the replica's tracking loops never reach the pass drains
@@ -35,8 +31,6 @@ if diagnose > 0.5
   op
   let segments = (v(xdut.xcore.xsched_cmp1) gt 1.5) + (v(xdut.xcore.xsched_cmp2) gt 1.5)
   echo "segments_on = $&segments"
-  let boost_tail = v(xdut.xcore.xslew_on) gt 1.5
-  echo "boost_on = $&boost_tail"
   let vo_op = v(vout)
   let b_op = v(xdut.xcore.b)
   let pg_op = v(xdut.pg)

@@ -1,12 +1,18 @@
 Bouvane load step bench
-.param sel=0 iload=100u late=0 iend=30m
+.param sel=0 iload=100u late=0 iend=30m edge=1u train=0
 .include fixture.spice
 .include guess.spice
 
 vbat batsrc 0 {vdd}
 vsel selsrc 0 {sel*vdd}
-* 0.1 mA to iend with a 1 us edge
-vdemand demand 0 pwl(0 100u 5u 100u 6u {iend})
+* 0.1 mA to iend with a set edge, or with train=1 a train of 0.1 to 30 mA
+* steps with 1 us edges every 2 us, whose second rising edge starts at 9 us,
+* 1 us after a release has ended
+.param single={1-train}
+vsingle single_demand 0 pwl(0 100u 5u 100u {5u+edge} {iend})
+vtrain train_demand 0 pwl(0 100u 5u 100u 6u 30m 7u 30m 8u 100u 9u 100u 10u 30m 11u 30m 12u 100u
++ 13u 100u 14u 30m 15u 30m 16u 100u)
+bdemand demand 0 v={single}*v(single_demand)+{train}*v(train_demand)
 vnominal nominal 0 {1.1+0.7*sel}
 
 .control
@@ -31,6 +37,11 @@ let ring = (rebound - final) / (before - lowest) * 100
 echo "overshoot_mv = $&overshoot"
 echo "ring_pct = $&ring"
 echo "peak_v = $&highest"
+
+* second rising edge of the train, against nominal
+meas tran second min v(vout) from=9u to=11u
+let second_mv = (nominal - second) * 1000
+echo "second_mv = $&second_mv"
 
 * late window, load settled
 meas tran late pp v(vout) from=35u to=40u

@@ -4,7 +4,7 @@
 
 .subckt ldo VBAT VSS VOUT VREF IBIAS SEL
 xbias VBAT VSS IBIAS VBP VBN VCP VCN BIAS_OK ldo_bias
-xcore VBAT VSS VREF FB VOUT PGB TAIL TRK VBP VBN VCP VCN BIAS_OK SNS IPASS SEL ldo_core
+xcore VBAT VSS VREF FB VOUT PGB TAIL TRK VBP VBN VCP VCN BIAS_OK SNS SEL ldo_core
 xdiv VOUT FB SEL VBAT VSS ldo_divider
 
 * pass device, 14 mm at 0.5 um
@@ -28,12 +28,8 @@ xrtail tail_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2.33 l=0.5 ad=0.68 
 * where the narrow slice's own bin and its limiter take it
 xrtrk trk_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
 
-* 1:500 unfiltered into the compensation schedule
+* 1:500 unfiltered into the compensation schedule and the slew assist
 xrsns SNS PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
-
-* 1:5000 unfiltered into the slope detector's boost scale
-* at 1:1000 the boost held on left 29 to 46 degrees at 1 and 30 mA
-xripass IPASS PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * limiters on VBP
 * a replica leaves its 1:N ratio once the pass device drops out, and an

@@ -3,14 +3,15 @@
 .include ldo_sched.spice
 .include ldo_slew.spice
 
-.subckt ldo_core VBAT VSS VREF FB VOUT PG TAIL TRK VBP VBN VCP VCN BIAS_OK SNS IPASS SEL
+.subckt ldo_core VBAT VSS VREF FB VOUT PG TAIL TRK VBP VBN VCP VCN BIAS_OK SNS SEL
 * the latch's set node, the soft reference, the schedule's comparators and the
-* detector's sense and timer nodes are nets of the core, so that the benches
-* reach them by one name in the schematic and in the extracted core
+* assist's enable, sense and comparison nodes are nets of the core, so
+* that the benches reach them by one name in the schematic and in the extracted
+* core
 xea VBAT VSS VREF FB B A TAIL TRK VBP VBN VCP VCN BIAS_OK fold_fb ready xea_waking xea_vref_soft ldo_ea
 xbuf VBAT VSS B PG VBP BIAS_OK ldo_buf
 xsched VBAT VSS SNS VBP VBN A seg1 seg2 xsched_cmp1 xsched_cmp2 ldo_sched
-xslew VBAT VSS VOUT SEL BIAS_OK ready IPASS VBP VBN TAIL fold_fb A xslew_sense xslew_on xslew_hold xslew_held ldo_slew
+xslew VBAT VSS VOUT SEL A SNS VBP VBN BIAS_OK ready xslew_on xslew_sense xslew_fall ldo_slew
 
 * compensation, VOUT into the output-side cascode source
 * 0.5 pF fixed, with 0.3 and 0.38 pF segments on A at light load

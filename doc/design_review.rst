@@ -47,7 +47,7 @@ The architecture (Bouvane regulator architecture) was reviewed before any design
 Second and third rounds
 -----------------------
 
-The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43 to 2.54 V and the supply rejection at ss_cold at 21.7 dB. The revised plan was read twice more by hand calculation, the second time with a behavioural model of the step and what-ifs on the first cut's transistors. The plan changed as stated below, and these are the cases as the design now answers them.
+The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43 to 2.54 V and the supply rejection at ss_cold at 21.7 dB. The revised plan was read twice more by hand calculation, the second time with a behavioural model of the step and what-ifs on the first cut's transistors. The plan changed as stated below, and these are the cases as the design now answers them. Route A (the slope detector's boost of the amplifier) was removed in the fourth round, with its rows phase_margin_boost, boost_step, late_boost, slew_quiet, slew_fires and slew_timing; the rows below that name them record what covered the case while route A was built.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,44 @@ The first cut measured the load step at 1.48 to 1.79 V, the release peak at 2.43
      - serious
      - Each sink rises by half the tail's boost from one gate line, and the boost ends on a ramp. The tail still runs 1.5 to 2.5 % above the two sinks, which at 30 mA moves VOUT by 14.5 to 28.4 mV, so the row is open.
      - row boost_step (boost bench at 0.1 and 30 mA), open and listed.
+
+Fourth round: the slew assist
+-----------------------------
+
+Routes A and B together left the undershoot at 652 to 806 mV on the extracted core. Both scale their help with the pass current, which is smallest at the start of the step, and what-ifs with ideal elements at B showed that a dead-zoned slope path and error path into B reach the limit when they are fast. One reviewer read that plan with the netlists and design notes, by hand calculation. These are its cases and how the design answers them. The assist as built keeps the slope path's sinking half only; the design notes (Slew assist) give the measurements that took the rest out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A slope path whose gain stage sits cut off at rest must first charge its mirror gates from a sense excess that grows at about 0.15 uA/ns. On a 30 mA/us edge at ff_hot that costs 16 to 26 ns past the threshold, where the undershoot lands at 150 to 260 mV.
+     - serious
+     - The gain stage stays biased (about 13 nA in its diode) and its standing output is steered between A and VBAT by a switch that a small comparison node trips. The input is a common gate whose gates a local amplifier drives, so the sense current does not wait for SENSE to move by n*UT. The lag measured 17 to 20 ns, against about 10 asked, so the row is open.
+     - row slope_lag (slew bench, every corner, 30 samples, estimated line loads), open and listed; rows slope_quiet and assist_rest.
+   * - A dead zone of 10 mV at FB is about four sigma of the amplifier's offset alone. A fast error pair adds its own, and a sample resting near the edge puts tens of uS beside gm1 of about 1 uS, so the light-load loop cycles.
+     - serious
+     - An error path with a dead zone of 17 mV (a bias current across a poly resistor in a degenerated pair) was built and met its offset budget, but its lag was 155 to 200 ns. With it the output overshot to 2.9 V at start-up and on a range change, and with its sourcing half the loop cycled at 30 mA. It is not in the design.
+     - rows rest_moved and late_rest (the whole regulator at 0.1 mA, both ranges, 30 samples at every corner) for the slope path.
+   * - NMOS drains and wire on B toward quiet nodes cost 0.5 to 1.2 dB of supply rejection, where the extracted core held 0.3 dB above the limit.
+     - serious
+     - The slope path sinks at A and reaches B through the output cascode. Nothing of the assist connects to B.
+     - row psr on the extracted core with the assist drawn.
+   * - The rising half, whose gain grows as the pass current falls, parks PG at the battery after a release, and the output dips. A step that arrives in that dip needs PG to fall about 0.76 V more before the pass device conducts.
+     - serious
+     - Rising halves (the slope path's and the error path's) with a release ceiling were built. Any of them with a sinking half held the loop in a limit cycle of 0.2 to 2 V at 30 mA, so no current lifts B and the ceiling is not needed. The release is the amplifier's alone, as before.
+     - rows peak_release, release_dip and late_release (open and listed for the first two); row second_edge (a train of steps every 2 us) with late_step_train and peak_step_train.
+   * - While the slope path is active it adds about 20 pF to Cc, and the minor loop crosses near 17 MHz at 0.1 mA and 70 to 90 MHz from 1 mA up, near its own lag and the follower's pole. Only the dead zone ends a ring, and no bench looked at the active state.
+     - serious
+     - The path's gain is about 4 on the sense current beyond its threshold and its current is bounded near 9 uA, because at gain 20 and 90 uA it pulled B 0.6 V below its full-load level within 50 ns and sent the output to the battery. Its threshold rises with the pass current. The held-active margin was not measured (see the design notes). The transient rows gate.
+     - rows late_step, late_step_small, late_step_fast and peak_step_fast (100 ns edges), late_range and late_range_down (30 mA range changes), late_release.
+   * - Found in design: a range change from 1.8 to 1.1 V at 30 mA slews the output down at 150 V/us, which the slope path takes for a load step. It pulled PG down and sent the output to 2.83 V at tt.
+     - serious
+     - The slope path is blanked for about 3 us after either SEL edge, with route A's blanking circuit.
+     - rows peak_range_down and late_range_down at 1 and 30 mA.
 
 Changes made during design
 --------------------------

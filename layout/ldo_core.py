@@ -34,7 +34,7 @@ NSDM, PSDM, NPC, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (86, 20), (66, 13)
 MET3_LABEL = (70, 5)
 
 BLOCKS = ("xea", "xbuf", "xsched", "xslew")
-PORTS = "VBAT VSS VREF FB VOUT PG TAIL TRK VBP VBN VCP VCN BIAS_OK SNS IPASS SEL".split()
+PORTS = "VBAT VSS VREF FB VOUT PG TAIL TRK VBP VBN VCP VCN BIAS_OK SNS SEL".split()
 
 # ---------------------------------------------------------------- netlist
 

@@ -4,7 +4,7 @@
 module ldo(VBAT, VSS, VOUT, VREF, IBIAS, SEL);
 inout VBAT, VSS, VOUT, VREF, IBIAS, SEL;
 electrical VBAT, VSS, VOUT, VREF, IBIAS, SEL;
-electrical b, pg, pgf, a, gate, seg1, seg2, soft, sense, hold;
+electrical b, pg, pgf, a, gate, seg1, seg2, soft, sense, fall, trip;
 
 // bias input
 parameter real bias_ispec = 1e-6 from (0:inf);     // A, specific current of the IBIAS diode
@@ -86,22 +86,18 @@ parameter real tail_limit = 10e-6 from (0:inf);    // A, cap on the tail replica
 parameter real track_ratio = 1000 from (0:inf);    // -, pass over the sink replica
 parameter real track_shift = 0.0;                  // V
 parameter real track_limit = 40e-6 from (0:inf);   // A, cap on the sink replica set by its VBP limiter
-parameter real ipass_ratio = 5000 from (0:inf);    // -, pass over the boost reference replica
-parameter real ipass_shift = 0.0;                  // V
 
-// slope detector and boost
-parameter real sense_cap = 0.85e-12 from (0:inf);  // F
-parameter real slew_tin = 10e-9 from (0:inf);      // s, input lag of the common-gate stage
-parameter real slew_ifall = 0.93e-6 from (0:inf);  // A, trip current of a falling output
-parameter real slew_irise = 0.94e-6 from (0:inf);  // A, trip current of a rising output
-parameter real slew_iwidth = 0.05e-6 from (0:inf); // A, smoothing of the trip
-parameter real slew_tfill = 40e-9 from (0:inf);    // s, hold capacitor fill time constant
-parameter real slew_tdrain = 1.9e-6 from (0:inf);  // s, hold capacitor drain time constant
-parameter real slew_von = 0.5 from (0:1);          // -, fraction of full charge at which the boost is half on
-parameter real slew_vwidth = 0.08 from (0:inf);    // -, smoothing of the boost switch as a fraction of full charge
-parameter real slew_kboost = 0.35 from [0:inf);    // -, boost sink current over the IPASS replica current
-parameter real slew_iclip = 9e-6 from (0:inf);     // A, clip of the boost reference
-parameter real slew_ktail = 2.0 from [0:inf);      // -, boost tail current over one boost sink
+// slew assist: sense capacitor into a common-gate input
+parameter real sense_cap = 1e-12 from (0:inf);     // F
+parameter real slew_tin = 2e-9 from (0:inf);       // s, input lag of the common-gate stage
+// slope path, sinking at A beyond a threshold on the sense current, with a first-order lag
+parameter real slope_ifall = 1e-6 from (0:inf);    // A, threshold with no pass current
+parameter real slope_kfall = 0.0 from [0:inf);     // -, added to the threshold per amp of pass current
+parameter real slope_gfall = 2 from [0:inf);       // -, current at A per sense current past the threshold
+parameter real slope_ifmax = 10e-6 from (0:inf);   // A, bound
+parameter real slope_width = 0.05e-6 from (0:inf); // A, smoothing of the threshold
+parameter real slope_tlag = 20e-9 from (0:inf);    // s
+parameter real slope_qkick = 0.0 from [0:inf);     // C, charge drawn from A as the path trips
 
 analog function real softplus;
     input x;
@@ -170,10 +166,10 @@ endfunction
 real ut, vbat, vout, vsg, vsd, vsg_filtered;
 real bias_current, bias_scale;
 real sel_high, fb_ratio, fb;
-real ipass, ipass_replica, tail_replica, track_replica;
+real ipass, tail_replica, track_replica;
 real tail, sink, returned, x, fb_side, ref_side;
 real cascode, root0, slope0, buf_nut, buf_vt, follower;
-real park1, park2, cc_sense, trip, boost_on, boost;
+real park1, park2, cc_sense, enabled, target_fall;
 real channel_charge;
 
 analog begin
@@ -215,19 +211,18 @@ analog begin
     I(pgf, pg) <+ V(pgf, pg) / 1e6;
     I(pgf, VBAT) <+ ddt(trk_tau / 1e6 * V(pgf, VBAT));
 
-    // slope detector and boost hold
+    // slew assist, sinking at A; current in uA on a lag node
     I(VOUT, sense) <+ ddt(sense_cap * V(VOUT, sense));
     I(sense, VSS) <+ V(sense, VSS) * sense_cap / slew_tin;
     cc_sense = -V(sense, VSS) * sense_cap / slew_tin;
-    trip = sigmoid((cc_sense - slew_ifall) / slew_iwidth) + sigmoid((-cc_sense - slew_irise) / slew_iwidth);
-    I(hold, VSS) <+ ddt(1e-12 * V(hold, VSS));
-    I(hold, VSS) <+ 1e-12 * V(hold, VSS) / slew_tdrain;
-    I(hold, VSS) <+ -1e-12 * trip * (1.0 - V(hold, VSS)) / slew_tfill;
-    boost_on = sigmoid((V(hold, VSS) - slew_von) / slew_vwidth);
-    ipass_replica = pass_current(vsg + ipass_shift, vsd, pass_ispec, pass_vt, pass_n, pass_theta, pass_lambda,
-                                 pass_dibl, ut) / ipass_ratio;
-    boost = boost_on * bias_scale * slew_kboost * ipass_replica * slew_iclip
-            / sqrt(ipass_replica * ipass_replica + slew_iclip * slew_iclip);
+    enabled = sigmoid((bias_scale - 0.5) / 0.05);
+    target_fall = clip(slope_gfall * slope_width * softplus((cc_sense - slope_ifall - slope_kfall * ipass) / slope_width),
+                       slope_ifmax);
+    I(fall, VSS) <+ ddt(slope_tlag * V(fall, VSS)) + V(fall, VSS) - 1e6 * target_fall;
+    I(trip, VSS) <+ ddt(slope_tlag * V(trip, VSS)) + V(trip, VSS)
+                    - sigmoid((cc_sense - slope_ifall - slope_kfall * ipass) / slope_width);
+    I(a, VSS) <+ 1e-6 * enabled * V(fall, VSS);
+    I(a, VSS) <+ enabled * slope_qkick * max(ddt(V(trip, VSS)), 0.0);
 
     // amplifier currents, limited by the folding branches
     tail_replica = clip(max(pass_current(vsg_filtered + tail_shift, vsd, pass_ispec, pass_vt, pass_n, pass_theta,
@@ -236,8 +231,8 @@ analog begin
     track_replica = clip(max(pass_current(vsg_filtered + track_shift, vsd, pass_ispec, pass_vt, pass_n,
                                           pass_theta, pass_lambda, pass_dibl, ut), 0.0) / track_ratio,
                          bias_scale * track_limit);
-    tail = bias_scale * ea_itail0 + tail_replica + slew_ktail * boost;
-    sink = bias_scale * ea_isink + track_replica + boost;
+    tail = bias_scale * ea_itail0 + tail_replica;
+    sink = bias_scale * ea_isink + track_replica;
     returned = ea_kret * track_replica;
     x = (V(soft, VSS) - fb - ea_vos) / (2.0 * ea_n * ut);
     fb_side = soft_clamp(0.5 * tail * (1.0 + tanh(x)), tail - sink, sink - returned, ea_width);

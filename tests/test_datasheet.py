@@ -19,7 +19,7 @@ unit = "mV"
 
 [[spec]]
 name = "edge"
-figure = "slew.edge_ns"
+figure = "slew.lag_ns"
 max = 20
 unit = "ns"
 
@@ -79,7 +79,7 @@ def test_worst_follows_the_limit_in_either_order(tmp_path, config, pending, orde
 
 
 def test_sources_name_the_block_benches_and_the_core(tmp_path, config, pending):
-    rows = rows_of(tmp_path, config, pending, "edge,tt ipass=6u,30,ns,x\nagreement,tt,3,%,x\n",
+    rows = rows_of(tmp_path, config, pending, "edge,tt sns=0.2u,30,ns,x\nagreement,tt,3,%,x\n",
                    core="ldo_core.schematic.spice")
     assert rows["edge"][5] == "ldo_slew schematic alone"
     assert rows["edge"][6] == "missed"

@@ -136,9 +136,9 @@ def test_amplifier_fit_recovers_tail_and_sinks():
     truth = [1.93, 0.3e-3, 0.1e-6, 0.77e-6, 0.81, 20e-9]
     fb = np.arange(0.3, 0.9001, 0.004)
     sweeps = []
-    for load, boost in fit.EA_CASES:
-        tail = load / fit.TAIL_RATIO + 2 * boost
-        sink = load / fit.TRACK_RATIO + boost
+    for load, extra in fit.EA_CASES:
+        tail = load / fit.TAIL_RATIO + 2 * extra
+        sink = load / fit.TRACK_RATIO + extra
         current = fit.ea_current(truth, 0.6 - fb, tail, sink, load / fit.TRACK_RATIO, UT)
         sweeps.append(np.column_stack([fb, -current]))
     out = np.column_stack([np.linspace(0.8, 1.8, 51), -1e-10 * np.linspace(0.8, 1.8, 51)])
@@ -168,36 +168,72 @@ def test_division_fit_recovers_the_cascode():
     assert fitted["cas_kloss"] == pytest.approx(loss, rel=1e-3)
 
 
-def test_boost_fit_recovers_gain_and_clip():
-    runs = []
-    time = np.arange(0, 8e-6, 2e-9)
-    for ipass in fit.SLEW_IPASS:
-        level = 0.35 * ipass * 9e-6 / math.hypot(ipass, 9e-6)
-        on = (time > 2.04e-6) & (time < 3.53e-6)
-        sink = np.where(on, level, 0.0)
-        runs.append(np.column_stack([time, 2.0 * sink, -sink, -sink]))
-    fitted, timing = fit.fit_slew({"fall": 0.93e-6, "rise": 0.94e-6, "runs": runs})
-    assert fitted["slew_kboost"] == pytest.approx(0.35, rel=1e-4)
-    assert fitted["slew_iclip"] == pytest.approx(9e-6, rel=1e-3)
-    assert fitted["slew_ktail"] == pytest.approx(2.0, rel=1e-9)
-    assert timing["hold"] == pytest.approx(1.33e-6, abs=3e-9)
-    assert timing["delay"] == pytest.approx(0.04e-6, abs=3e-9)
+# slew assist
+
+def slope_data(gain, threshold, bound, lag, sense_cap=1e-12, shift=0.0, rising=0.0, charge=0.0):
+    """Currents of an ideal slope path at the ends of the fit's ramps and on its parabola."""
+    points, ends, start = fit.slope_ramps()
+    time = np.arange(0, start + 1e-6, 0.5e-9)
+    tables = []
+    for sns in fit.SLOPE_SNS:
+        law = (gain, threshold + shift * sns * fit.SNS_RATIO, bound)
+        vout = np.interp(time, *zip(*points))
+        slope = -np.gradient(vout, time)
+        fall = fit.slope_law(law, sense_cap * np.clip(slope, 0, None))
+        fall += rising * fit.slope_law(law, sense_cap * np.clip(-slope, 0, None))
+        lagged = fit.lagged(time, fall, lag)
+        if charge:
+            trip = fit.lagged(time, 1 / (1 + np.exp(-np.clip((sense_cap * np.clip(slope, 0, None) - law[1])
+                                                             / fit.SLOPE_WIDTH, -80, 80))), lag)
+            lagged = lagged + charge * np.clip(np.gradient(trip, time), 0, None)
+        tables.append(np.column_stack([time, -lagged]))
+    return {"slope": tables, "ends": ends, "parabola": start}
+
+
+def test_slope_fit_recovers_gain_threshold_bound_and_lag():
+    data = slope_data(4.0, 1.1e-6, 10e-6, 8e-9, shift=0.4e-3)
+    fitted, lag = fit.fit_slope(data, 1e-12)
+    assert fitted["slope_gfall"] == pytest.approx(4.0, rel=0.1)
+    assert fitted["slope_ifall"] == pytest.approx(1.1e-6, rel=0.1)
+    assert fitted["slope_ifmax"] == pytest.approx(10e-6, rel=0.05)
+    assert fitted["slope_kfall"] == pytest.approx(0.4e-3, rel=0.1)
+    assert fitted["slope_tlag"] + fit.INPUT_LAG == pytest.approx(8e-9, rel=0.15)
+    assert lag > 0
+
+
+def test_slope_fit_sees_a_doubled_lag():
+    short = fit.fit_slope(slope_data(4.0, 1e-6, 10e-6, 10e-9), 1e-12)[0]["slope_tlag"]
+    long = fit.fit_slope(slope_data(4.0, 1e-6, 10e-6, 20e-9), 1e-12)[0]["slope_tlag"]
+    assert (long + fit.INPUT_LAG) / (short + fit.INPUT_LAG) == pytest.approx(2.0, rel=0.15)
+
+
+def test_silent_slope_path_fails():
+    data = slope_data(4.0, 1e-6, 10e-6, 8e-9)
+    data["slope"] = [np.column_stack([t[:, 0], 0 * t[:, 1]]) for t in data["slope"]]
+    with pytest.raises(fit.SimError, match="no current"):
+        fit.fit_slope(data, 1e-12)
+
+
+def test_slope_path_that_sinks_on_a_rising_output_fails():
+    with pytest.raises(fit.SimError, match="rising"):
+        fit.fit_slope(slope_data(4.0, 1e-6, 10e-6, 8e-9, rising=1.0), 1e-12)
+
+
+def test_sense_capacitance_reads_the_drawn_capacitor(tmp_path):
+    corner = fit.Corner.__new__(fit.Corner)
+    corner.cells = str(tmp_path)
+    (tmp_path / "ldo_slope.spice").write_text(
+        ".subckt ldo_slope VOUT SENSE\nxsense VOUT SENSE sky130_fd_pr__cap_mim_m3_1 w=20 l=25\n.ends\n")
+    corner.header = ".include parameters_cap_high.spice"
+    assert fit.sense_capacitance(corner) == pytest.approx(2.23e-15 * 500)
+    corner.header = ".include parameters_cap_low.spice"
+    assert fit.sense_capacitance(corner) == pytest.approx(1.78e-15 * 500)
+    (tmp_path / "ldo_slope.spice").write_text(".subckt ldo_slope VOUT SENSE\n.ends\n")
+    with pytest.raises(fit.SimError, match="MIM"):
+        fit.sense_capacitance(corner)
 
 
 # worst and best picks do not depend on the order of their inputs
-
-def test_thresholds_do_not_depend_on_sweep_direction():
-    current = np.linspace(-3e-6, 3e-6, 601)
-    trip = np.where((current > 0.93e-6) | (current < -0.95e-6), 3.0, 0.0)
-    forward = fit.slew_thresholds(current, trip, 3.0)
-    backward = fit.slew_thresholds(current[::-1], trip[::-1], 3.0)
-    order = list(range(current.size))
-    random.Random(1).shuffle(order)
-    shuffled = fit.slew_thresholds(current[order], trip[order], 3.0)
-    assert forward == backward == shuffled
-    assert forward[0] == pytest.approx(0.93e-6, abs=1e-8)
-    assert forward[1] == pytest.approx(0.95e-6, abs=1e-8)
-
 
 def test_undershoot_does_not_depend_on_sample_order():
     time = np.linspace(0, 40e-6, 4001)
@@ -351,10 +387,9 @@ def test_replica_fit_recovers_ratio_shift_and_limit():
 
 def test_replica_fit_sees_a_tenfold_width():
     law = lambda v: fit.pass_law(PASS_TRUTH, v, 1.9, UT)
-    narrow = fit.fit_replica(law, *replica_data(6000, 0.0, 1.0), clip=False)
-    wide = fit.fit_replica(law, *replica_data(600, 0.0, 1.0), clip=False)
+    narrow = fit.fit_replica(law, *replica_data(6000, 0.0, 1.0))
+    wide = fit.fit_replica(law, *replica_data(600, 0.0, 1.0))
     assert narrow[0] / wide[0] == pytest.approx(10, rel=1e-3)
-    assert math.isinf(narrow[2])
 
 
 def test_replica_fit_needs_points_in_the_load_range():
@@ -398,3 +433,17 @@ def test_block_init_sets_one_thread_alone(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
     folder = fit.block_init(str(tmp_path / "run"))
     assert open(os.path.join(folder, ".spiceinit")).read() == "set num_threads=1\n"
+
+
+def test_lag_settles_to_the_target_with_its_time_constant():
+    grid = np.linspace(0, 100e-9, 1001)
+    out = fit.lagged(grid, np.full(grid.size, 1e-6), 10e-9)
+    assert np.interp(10e-9, grid, out) == pytest.approx(1e-6 * (1 - math.exp(-1)), rel=1e-3)
+    assert out[-1] == pytest.approx(1e-6, rel=1e-4)
+
+
+def test_slope_fit_recovers_the_trip_charge():
+    fitted, _ = fit.fit_slope(slope_data(2.0, 1e-6, 6e-6, 10e-9, charge=100e-15), 1e-12)
+    assert fitted["slope_qkick"] == pytest.approx(100e-15, rel=0.2)
+    plain, _ = fit.fit_slope(slope_data(2.0, 1e-6, 6e-6, 10e-9), 1e-12)
+    assert plain["slope_qkick"] < 10e-15

@@ -59,5 +59,5 @@ def test_every_setting_matches_the_committed_cells(tmp_path):
 
 def test_moved_switch_points_are_held_where_they_moved():
     assert {"iload": "280u", "segs": "2"} in settings.loop_points("b_points_double")
-    assert {"iload": "140u", "segs": "2"} in settings.loop_points("b_committed")
+    assert {"iload": "140u", "segs": "2"} in settings.loop_points("committed")
     assert {"iload": "140u", "segs": "2"} not in settings.loop_points("b_points_half")

@@ -38,7 +38,7 @@ BENCHES = [
     ("headroom", "ldo_ea and ldo_buf at full load"),
     ("dc", "ldo_divider and the whole loop, under mismatch"),
     ("loop", "ldo_buf, ldo_sched and the loop"),
-    ("threshold", "ldo_slew"),
+    ("slew", "ldo_slew"),
     ("startup", "ldo_bias and the start-up chain"),
     ("step", "the whole regulator on a load step"),
     ("psr", "the whole regulator, supply rejection"),

@@ -14,7 +14,7 @@ from wrdata import NoFigure
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # benches that run one block alone, or the model, rather than the regulator
-SOURCES = {"slew": "ldo_slew schematic alone", "threshold": "ldo_slew schematic alone",
+SOURCES = {"slew": "ldo_slew schematic alone",
            "offset": "ldo_ea schematic alone", "model": "model and extracted core"}
 
 

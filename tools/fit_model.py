@@ -26,7 +26,6 @@ PASS_WIDTH = 14000.0
 SHARE_RATIO = PASS_WIDTH / 70.0
 TAIL_RATIO = PASS_WIDTH / 2.33
 TRACK_RATIO = PASS_WIDTH / 14.0
-IPASS_RATIO = PASS_WIDTH / 2.8
 REPLICA_GATE = 70.0 + 28.0 + 2.8
 
 
@@ -142,9 +141,9 @@ def least_squares_fit(residual, start, scale=None, lower=None, upper=None, evalu
     """Least squares by scipy's dogleg method with box bounds, in parameters
     divided by their scale, so that the finite differences suit each one.
 
-    The trust-region reflective method stalled on the boost reference's fit,
-    whose ratio and gate shift trade against each other, once the shift was
-    bounded; the dogleg method reaches the minimum of the unbounded fit.
+    The trust-region reflective method stalled on a replica's fit whose ratio
+    and gate shift trade against each other, once the shift was bounded; the
+    dogleg method reaches the minimum of the unbounded fit.
 
     Returns the parameters and the sum of squared residuals. A fit that ends
     without converging within the evaluation count still returns its best
@@ -197,16 +196,6 @@ def crossing(x, y, level):
     if len(x) and y[-1] == 0:
         found.append(x[-1])
     return found
-
-
-def slew_thresholds(current, trip, high):
-    """The falling (positive) and rising (negative) trip currents of the detector."""
-    edges = crossing(current, trip, high / 2)
-    falling = [edge for edge in edges if edge > 0]
-    rising = [edge for edge in edges if edge < 0]
-    if not falling or not rising:
-        raise SimError("the detector did not trip in both directions")
-    return min(falling), -max(rising)
 
 
 def worst_undershoot(time, vout, start, stop):
@@ -318,8 +307,8 @@ def fit_pass(data, ut):
 
 
 # the pass device's copies on PG and PGF, with the limiters after two of them
-REPLICA_DEVICES = ["xpass", "xrpg", "xrtail", "xltail", "xrtrk", "xltrk", "xripass"]
-REPLICA_LEVELS = {"TAIL": 1.5, "TRK": 0.7, "IPASS": 1.0}
+REPLICA_DEVICES = ["xpass", "xrpg", "xrtail", "xltail", "xrtrk", "xltrk"]
+REPLICA_LEVELS = {"TAIL": 1.5, "TRK": 0.7}
 REPLICA_VSG = (0.7, 1.3, 0.005)
 
 
@@ -344,25 +333,25 @@ def bench_replicas(corner, workdir, main):
     text = corner.preamble("pass device and its replicas")
     text += f".include {corner.cells}/ldo_bias.spice\n"
     text += f"vbat vbat 0 {vdd}\n" + bias_lines()
-    text += ".subckt replicas DRN PG PGF VBAT VBP TAIL TRK IPASS\n" + "\n".join(replica_lines(main))
+    text += ".subckt replicas DRN PG PGF VBAT VBP TAIL TRK\n" + "\n".join(replica_lines(main))
     text += "\n.ends replicas\n"
     # the pass drain at the 1.1 V range's output, the others at their loads' levels
     text += f"vg gate 0 {vdd - start}\nvdrn drn 0 1.1\n"
     text += "".join(f"v{node.lower()} {node.lower()} 0 {level}\n" for node, level in REPLICA_LEVELS.items())
-    text += "xrep drn gate gate vbat vbp tail trk ipass replicas\n"
+    text += "xrep drn gate gate vbat vbp tail trk replicas\n"
     text += (BLOCK_CONTROL + f"dc vg {vdd - start} {vdd - stop} {-step}\n"
-             "wrdata replicas.dat i(vdrn) i(vtail) i(vtrk) i(vipass)\n.endc\n.end\n")
+             "wrdata replicas.dat i(vdrn) i(vtail) i(vtrk)\n.endc\n.end\n")
     run_deck(workdir, "replicas", text, (), ["replicas.dat"])
     table = read_table(os.path.join(workdir, "replicas.dat"))
     return {"vsg": vdd - table[:, 0], "vsd": vdd - 1.1, "ipass": np.abs(table[:, 1]),
-            "tail": np.abs(table[:, 2]), "track": np.abs(table[:, 3]), "boost": np.abs(table[:, 4])}
+            "tail": np.abs(table[:, 2]), "track": np.abs(table[:, 3])}
 
 
 def clipped(x, limit):
     return x * limit / np.hypot(x, limit)
 
 
-def fit_replica(law, vsg, ipass, current, clip=True):
+def fit_replica(law, vsg, ipass, current):
     """A replica's current as the pass device's law at a shifted gate, over a ratio and under a limit.
 
     The narrow replicas sit in other bins of the kit's models than the pass
@@ -379,14 +368,14 @@ def fit_replica(law, vsg, ipass, current, clip=True):
         if ratio <= 0 or limit <= 0 or abs(shift) > 0.5:
             return np.full(current.size, 1e3)
         model = law(vsg + shift) / ratio
-        return np.log((clipped(model, limit) if clip else model) / current)
+        return np.log(clipped(model, limit) / current)
 
-    limits = (current.max(), 3 * current.max()) if clip else (1.0,)
+    limits = (current.max(), 3 * current.max())
     candidates = [least_squares_fit(residual, [start, shift, limit], scale=[start * 0.01, 0.01, 1e-7],
                                     lower=[start * 1e-6, -0.5, 1e-12], upper=[np.inf, 0.5, np.inf])
                   for limit in limits for shift in (0.0, 0.05)]
     (ratio, shift, limit), cost = best_fit(candidates)
-    return float(ratio), float(shift), float(limit) if clip else math.inf, math.sqrt(cost / current.size)
+    return float(ratio), float(shift), float(limit), math.sqrt(cost / current.size)
 
 
 def fit_replicas(data, pass_params, ut):
@@ -394,13 +383,11 @@ def fit_replicas(data, pass_params, ut):
         return pass_law(pass_params, vsg, data["vsd"], ut)
 
     fitted, rms = {}, {}
-    for name, clip in (("tail", True), ("track", True), ("ipass", False)):
-        current = data["boost" if name == "ipass" else name]
-        ratio, shift, limit, rms[name] = fit_replica(law, data["vsg"], data["ipass"], current, clip)
+    for name in ("tail", "track"):
+        ratio, shift, limit, rms[name] = fit_replica(law, data["vsg"], data["ipass"], data[name])
         fitted[f"{name}_ratio"] = ratio
         fitted[f"{name}_shift"] = shift
-        if clip:
-            fitted[f"{name}_limit"] = limit
+        fitted[f"{name}_limit"] = limit
     if max(rms.values()) > MAX_LOG_RMS:
         raise SimError(f"a replica's law misses its curve by {max(rms.values()):.3f} in log rms")
     return fitted, max(rms.values())
@@ -454,6 +441,8 @@ def fit_follower(rows, ut):
              "buf_inom": inom, "buf_ipu": inom}, math.sqrt(cost / keep.sum()))
 
 
+# load, and extra current on both folding nodes with twice it in the tail, which
+# takes the pair through its folding limits at other ratios than the load's
 EA_CASES = [(0.1e-3, 0.0), (3e-3, 0.0), (30e-3, 0.0), (0.1e-3, 1e-6), (0.1e-3, 3e-6), (30e-3, 3e-6)]
 
 
@@ -468,16 +457,16 @@ def ea_netlist(corner, vb):
     return text
 
 
-def ea_case_lines(load, boost):
-    return (f"alter itail dc = {load / TAIL_RATIO + 2 * boost}\nalter itrk dc = {load / TRACK_RATIO}\n"
-            f"alter ibfb dc = {boost}\nalter iba dc = {boost}\n")
+def ea_case_lines(load, extra):
+    return (f"alter itail dc = {load / TAIL_RATIO + 2 * extra}\nalter itrk dc = {load / TRACK_RATIO}\n"
+            f"alter ibfb dc = {extra}\nalter iba dc = {extra}\n")
 
 
 def bench_ea(corner, workdir):
     text = corner.preamble("amplifier alone") + ea_netlist(corner, 1.2)
     text += BLOCK_CONTROL
-    for k, (load, boost) in enumerate(EA_CASES):
-        text += ea_case_lines(load, boost)
+    for k, (load, extra) in enumerate(EA_CASES):
+        text += ea_case_lines(load, extra)
         text += f"dc vfb 0.3 0.9 0.004\nwrdata ea_{k}.dat i(vb)\n"
     text += ea_case_lines(*EA_CASES[0]) + "dc vb 0.8 1.8 0.02\nwrdata ea_out.dat i(vb)\n"
     text += ".endc\n.end\n"
@@ -507,12 +496,12 @@ def soft_clamp(value, lower, upper, width):
 
 def fit_ea(data, ut):
     vd_all, tail_all, sink_all, ret_all, current_all, weight_all = [], [], [], [], [], []
-    for (load, boost), table in zip(EA_CASES, data["sweeps"]):
+    for (load, extra), table in zip(EA_CASES, data["sweeps"]):
         vd = 0.6 - table[:, 0]
         current = -table[:, 1]
         vd_all.append(vd)
-        tail_all.append(np.full(vd.size, load / TAIL_RATIO + 2 * boost))
-        sink_all.append(np.full(vd.size, load / TRACK_RATIO + boost))
+        tail_all.append(np.full(vd.size, load / TAIL_RATIO + 2 * extra))
+        sink_all.append(np.full(vd.size, load / TRACK_RATIO + extra))
         ret_all.append(np.full(vd.size, load / TRACK_RATIO))
         current_all.append(current)
         weight_all.append(np.full(vd.size, 1 / max(np.abs(current).max(), 1e-9)))
@@ -634,81 +623,169 @@ def bench_node_b(corner, workdir):
     return {"buf_cgs": figures["cgs_buf"], "cb_total": figures["cb_total"] - figures["cgs_buf"]}
 
 
-SLEW_IPASS = [0.02e-6, 0.5e-6, 2e-6, 4e-6, 6e-6, 10e-6]
-SLEW_SENSE_CAP = 0.85e-12
-SLEW_INPUT_LAG = 10e-9
-SLEW_VON = 0.5
+SNS_RATIO = PASS_WIDTH / 28.0
+SLOPE_RATES = [1.2e6, 1.5e6, 2e6, 3e6, 4e6, 6e6]
+SLOPE_SWING = 0.6
+SLOPE_SNS = [0.2e-6, 2e-6]
+PARABOLA = 150e12          # V/s2, 30 mA/us on 200 pF
+SLOPE_WIDTH = 0.05e-6
+INPUT_LAG = 2e-9
 
 
-def slew_netlist(corner):
+def assist_netlist(corner, vout):
+    """The assist alone on the bias block, A held, VOUT driven."""
     text = f".include {corner.cells}/ldo_bias.spice\n.include {corner.cells}/ldo_slew.spice\n"
-    text += f"vbat vbat 0 {corner.vdd}\nvsupply vbat slewbat 0\n" + bias_lines()
-    text += "iipass vbat ipass 0.2u\nvtail tail 0 1.3\nvfold bfb 0 0.45\nvside bout 0 0.45\n"
-    text += f"vready ready 0 {corner.vdd}\nvsel sel 0 0\n"
+    text += f"vbat vbat 0 {corner.vdd}\n" + bias_lines()
+    text += "isns vbat sns 0.2u\nxsnsdiode sns sns 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    text += "vsel sel 0 0\n"
+    text += f"va a 0 0.3\nvready ready 0 {corner.vdd}\n"
+    text += f"vout vout 0 {vout}\n"
+    text += "xslew vbat 0 vout sel a sns vbp vbn bias_ok ready on sense fall_cmp ldo_slew\n"
     return text
 
 
-def bench_slew(corner, workdir):
-    text = corner.preamble("slope detector threshold") + slew_netlist(corner)
-    text += "vout vout 0 1.1\nikick sense 0 0\n"
-    text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout sense on hold held ldo_slew\n"
-    # 20 nA steps, because every point of the detector's dc solution costs gmin
-    # stepping; a sweep that starts from rest and walks down is slower still
-    text += BLOCK_CONTROL + "dc ikick -3u 3u 0.02u\nwrdata slew_trip.dat v(xslew.trip)\n.endc\n.end\n"
-    run_deck(workdir, "slew_trip", text, (), ["slew_trip.dat"])
-    table = read_table(os.path.join(workdir, "slew_trip.dat"))
-    fall, rise = slew_thresholds(table[:, 0], table[:, 1], corner.vdd)
+def slope_ramps():
+    """VOUT falling and rising by SLOPE_SWING at each rate, with 1 us holds, then the parabola."""
+    points, time, level = [(0.0, 1.1)], 2e-6, 1.1
+    ends = []
+    for rate in SLOPE_RATES:
+        for sign in (-1, 1):
+            points.append((time, level))
+            time += SLOPE_SWING / rate
+            level += sign * SLOPE_SWING
+            points.append((time, level))
+            ends.append(time)
+            time += 1e-6
+    points.append((time, level))
+    start = time
+    for k in range(1, 41):
+        t = k * 2e-9
+        points.append((start + t, level - PARABOLA * t * t / 2))
+    points.append((start + 2e-6, level - PARABOLA * (80e-9) ** 2 / 2))
+    return points, ends, start
 
-    # boost from a 3 V/us fall of 0.6 V; gear, because trapezoidal ringing on the
-    # held nodes shows as tens of uA in their sources
-    text = corner.preamble("slope detector boost") + slew_netlist(corner)
-    text += ".option method=gear\nvout vout 0 pwl(0 1.1 2u 1.1 2.2u 0.5 12u 0.5)\n"
-    text += "xslew slewbat 0 vout sel bias_ok ready ipass vbp vbn tail bfb bout sense on hold held ldo_slew\n"
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def bench_assist(corner, workdir):
+    points, ends, start = slope_ramps()
+    text = corner.preamble("slew assist, slope path") + assist_netlist(corner, 1.1)
     text += BLOCK_CONTROL
-    for k, ipass in enumerate(SLEW_IPASS):
-        text += f"alter iipass dc = {ipass}\ntran 2n 8u 0 5n\nwrdata boost_{k}.dat i(vtail) i(vfold) i(vside)\n"
+    for k, sns in enumerate(SLOPE_SNS):
+        text += f"alter isns dc = {sns}\ntran 0.2n {start + 1e-6:.6g} 0 2n\nwrdata slope_{k}.dat i(va)\n"
     text += ".endc\n.end\n"
-    tables = [f"boost_{k}.dat" for k in range(len(SLEW_IPASS))]
-    run_deck(workdir, "slew_boost", text, (), tables)
-    runs = [read_table(os.path.join(workdir, name)) for name in tables]
-    return {"fall": fall, "rise": rise, "runs": runs}
+    tables = [f"slope_{k}.dat" for k in range(len(SLOPE_SNS))]
+    text = text.replace("vout vout 0 1.1\n", f"vout vout 0 dc 1.1 {pwl(points)}\n")
+    run_deck(workdir, "assist", text, (), tables)
+    return {"slope": [read_table(os.path.join(workdir, f"slope_{k}.dat")) for k in range(len(SLOPE_SNS))],
+            "ends": ends, "parabola": start}
 
 
-def fit_slew(data):
-    sink, tail, delay, hold = [], [], [], []
-    for table in data["runs"]:
-        time, itail = table[:, 0], table[:, 1]
-        isink = -(table[:, 2] + table[:, 3]) / 2
-        plateau = (time > 2.4e-6) & (time < 2.8e-6)
-        sink.append(isink[plateau].mean())
-        tail.append(itail[plateau].mean())
-        half = tail[-1] / 2
-        rises = [edge for edge in crossing(time, itail, half) if edge > 2e-6]
-        if len(rises) < 2:
-            raise SimError("boost did not rise and fall in the slew bench")
-        delay.append(rises[0] - 2e-6)
-        hold.append(rises[-1] - 2.2e-6)
-    ipass = np.array(SLEW_IPASS)
-    sink, tail = np.array(sink), np.array(tail)
+MIM_CA = {"low": -2.2e-16, "high": 2.3e-16}
+
+
+def sense_capacitance(corner):
+    """Cs as drawn in ldo_slope.spice, at the corner's MIM capacitance per area."""
+    with open(os.path.join(corner.cells, "ldo_slope.spice")) as handle:
+        text = handle.read()
+    found = re.findall(r"^x\S+\s+VOUT\s+SENSE\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)",
+                       text, re.M | re.I)
+    if len(found) != 1:
+        raise SimError("ldo_slope.spice no longer holds one MIM from VOUT to SENSE")
+    corner_cap = re.findall(r"parameters_cap_(\w+)\.spice", corner.header)
+    per_area = 2e-15 + MIM_CA.get(corner_cap[0] if corner_cap else "", 0.0)
+    width, length = map(float, found[0])
+    return per_area * width * length
+
+
+def softplus_np(x):
+    return np.logaddexp(0.0, x)
+
+
+def slope_law(params, sense):
+    gain, threshold, bound = params
+    return clipped(gain * SLOPE_WIDTH * softplus_np((sense - threshold) / SLOPE_WIDTH), bound)
+
+
+def fit_slope_half(sense, current, bound):
+    """Gain and threshold of the path from its currents at the ends of the
+    ramps, under the bound that the parabola shows."""
+    if current.max() <= 1e-7:
+        raise SimError("the slope path gave no current on its ramps")
 
     def residual(p):
-        gain, clip = p
-        if clip <= 0:
-            return np.full(sink.size, 1e3)
-        model = gain * ipass * clip / np.hypot(ipass, clip)
-        return (model - sink) / sink.max()
+        return (slope_law((p[0], p[1], bound), sense) - current) / current.max()
 
-    (gain, clip), _ = least_squares_fit(residual, [0.4, 5e-6], scale=[0.1, 1e-6], lower=[-np.inf, 1e-12])
-    ratio = float(np.sum(tail * sink) / np.sum(sink * sink))
-    # the hold capacitor is full when the slope ends and the boost is half on at
-    # slew_von of that charge; the delay also holds the input lag to the trip
-    hold, delay = float(np.median(hold)), float(np.median(delay))
-    slope_current = SLEW_SENSE_CAP * 3e6
-    lag = -SLEW_INPUT_LAG * math.log(1 - min(data["fall"] / slope_current, 0.99))
-    return {"slew_ifall": data["fall"], "slew_irise": data["rise"], "slew_kboost": gain,
-            "slew_iclip": clip, "slew_ktail": ratio,
-            "slew_tdrain": hold / math.log(1 / SLEW_VON),
-            "slew_tfill": max(delay - lag, 5e-9) / math.log(1 / (1 - SLEW_VON))}, {"hold": hold, "delay": delay}
+    params, _ = least_squares_fit(residual, [4.0, 1e-6], scale=[1.0, 1e-7], lower=[0.1, 1e-9], upper=[1e3, 1e-4])
+    return float(params[0]), float(params[1])
+
+
+def lagged(time, target, tau):
+    """A first-order lag of tau on target, stepped exactly between samples."""
+    out = np.zeros(time.size)
+    for k in range(1, time.size):
+        decay = math.exp(-(time[k] - time[k - 1]) / tau)
+        out[k] = out[k - 1] * decay + target[k] * (1 - decay)
+    return out
+
+
+def slope_response(time, sense, law, tau, charge):
+    """The model's slope current: the lagged static law, and the charge drawn as
+    the lagged trip rises."""
+    gain, threshold, bound = law
+    trip = lagged(time, 1 / (1 + np.exp(-np.clip((sense - threshold) / SLOPE_WIDTH, -80, 80))), tau)
+    return lagged(time, slope_law(law, sense), tau) + charge * np.clip(np.gradient(trip, time), 0, None)
+
+
+def fit_slope(data, sense_cap):
+    ends = np.array(data["ends"])
+    rates = np.repeat(SLOPE_RATES, 2)
+    falling = np.arange(ends.size) % 2 == 0
+    fitted, thresholds = {}, []
+    for k, table in enumerate(data["slope"]):
+        # drawn from A is negative in the source's current
+        time, sink = table[:, 0], -table[:, 1]
+        at_ends = np.interp(ends - 2e-9, time, sink)
+        if np.abs(at_ends[~falling]).max() > 0.1 * max(at_ends[falling].max(), 1e-9):
+            raise SimError("the slope path draws current from A on a rising output")
+        start = data["parabola"]
+        ahead = (time >= start) & (time <= start + 200e-9)
+        # the bound as the parabola's steepest point holds it; the trip's own
+        # charge pulse comes earlier and is left out
+        bound = float(np.interp(start + 78e-9, time, sink))
+        if bound <= 0:
+            raise SimError("the slope path gave no current at the end of the parabola")
+        gain, threshold = fit_slope_half(sense_cap * rates[falling], at_ends[falling], bound)
+        thresholds.append(threshold)
+        if k == 0:
+            fitted.update(slope_gfall=gain, slope_ifall=threshold, slope_ifmax=bound)
+            # the parabola: the lag and the trip's charge that bring the static
+            # law's current onto the transistors'
+            # over the parabola itself, 80 ns, where the slope still grows
+            grid = np.linspace(0, 80e-9, 801)
+            measured = np.interp(start + grid, time, sink)
+            sense = sense_cap * PARABOLA * grid
+
+            # the lag from when the path reaches half its bound against when its
+            # static law does; the charge is what the transistors drew over the
+            # parabola beyond the lagged law, the trip's own pulse
+            tripped = crossing(grid, measured, bound / 2)
+            ideal = crossing(grid, slope_law((gain, threshold, bound), sense), bound / 2)
+            if not tripped or not ideal:
+                raise SimError("the slope path did not reach half its bound on the parabola")
+            tau = min(max(tripped[0] - ideal[0], 0.5e-9), 100e-9)
+            extra = measured - slope_response(grid, sense, (gain, threshold, bound), tau, 0.0)
+            charge = max(float(np.sum((extra[1:] + extra[:-1]) / 2 * np.diff(grid))), 0.0)
+            fitted["slope_tlag"] = max(tau - INPUT_LAG, 1e-10)
+            fitted["slope_qkick"] = charge
+            found = crossing(grid, measured, bound / 2)
+            if not found:
+                raise SimError("the slope path's current never reached half its bound on the parabola")
+            lag = found[0] - float(crossing(grid, slope_law((gain, threshold, bound), sense), bound / 2)[0])
+    fitted["slope_kfall"] = max((thresholds[1] - thresholds[0]) / ((SLOPE_SNS[1] - SLOPE_SNS[0]) * SNS_RATIO), 0.0)
+    return fitted, lag
 
 
 # model card
@@ -717,8 +794,7 @@ DEFAULTS_FROM_DRAWING = {
     "cc_fixed": 0.5e-12, "cc_seg1": 0.3e-12, "cc_seg2": 0.38e-12,
     "sched_i1": 0.3e-3, "sched_i2": 0.15e-3,
     "share_ratio": SHARE_RATIO, "pass_replica": REPLICA_GATE / PASS_WIDTH,
-    "sense_cap": SLEW_SENSE_CAP, "slew_tin": SLEW_INPUT_LAG,
-    "slew_von": SLEW_VON,
+    "slew_tin": INPUT_LAG, "slope_width": SLOPE_WIDTH,
 }
 
 
@@ -754,7 +830,9 @@ def fit_all(corner, workdir, main=ROOT):
     quality["division"] = [(case["load"], case["icas"], *row) for case, row in zip(division, per_load)]
 
     params.update(bench_node_b(corner, workdir))
-    fitted, quality["slew_timing"] = fit_slew(bench_slew(corner, workdir))
+    params["sense_cap"] = sense_capacitance(corner)
+    assist = bench_assist(corner, workdir)
+    fitted, quality["slope_lag_s"] = fit_slope(assist, params["sense_cap"])
     params.update(fitted)
     return params, quality
 
@@ -932,9 +1010,7 @@ def write_report(path, corner, params, quality, wiring):
         for name, value in sorted(wiring.items()):
             handle.write(f"wiring added to {name} = {value:.4g}\n")
         for name, value in quality.items():
-            if name == "slew_timing":
-                handle.write(f"slew_hold_s = {value['hold']:.4g}\nslew_delay_s = {value['delay']:.4g}\n")
-            elif name != "division":
+            if name != "division":
                 handle.write(f"fit_{name} = {value:.4g}\n")
         for load, icas, gm, tau, ca, ga in quality["division"]:
             handle.write(f"division at {load * 1e3:g} mA: icas={icas:.3g} gm={gm:.3g} tau={tau:.3g} "

@@ -23,15 +23,14 @@ import loopmargin
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 3.0
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 100n 150u 0\n"
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\noptran 1 0 1 100n 300u 0\n"
 
 # loop points in the 1.1 V range: free, then held in the larger state just
-# below each switch point, then with the slope boost held on
+# below each switch point
 LOOP_POINTS = [
     {"iload": "100u"}, {"iload": "1m"}, {"iload": "10m"}, {"iload": "30m"},
     {"iload": "140u", "segs": "2"}, {"iload": "280u", "segs": "1"},
 ]
-BOOST_POINTS = [{"iload": "1m", "boost": "1"}, {"iload": "30m", "boost": "1"}]
 
 
 def mim(cell, name, nets, old, new):
@@ -48,7 +47,7 @@ def slice_width(name, net, old, new):
     return ("ldo.spice", line(old), line(new))
 
 
-# route B, the Ahuja path's gain scheduled by the pass current
+# the schedule of the Ahuja path's gain by the pass current
 SEGMENTS_NONE = [mim("ldo_core.spice", "xcc1", "VOUT seg1", 12.1, 1),
                  mim("ldo_core.spice", "xcc2", "VOUT seg2", 13.6, 1)]
 SEGMENTS_LARGE = [mim("ldo_core.spice", "xcc1", "VOUT seg1", 12.1, 13.6),
@@ -64,41 +63,45 @@ def hysteresis(length):
             for k in (1, 2)]
 
 
-# route A, the slope detector's boost
-def hold(width):
-    return [mim("ldo_slew.spice", "xhold_cap", "HOLD VSS", 15.7, width)]
-
-
-def sense(width):
-    return [mim("ldo_slew.spice", "xsense", "VOUT SENSE", 20.4, width)]
-
-
+# the slew assist
 def tracking(length):
     return [("ldo.spice", "xrpgf PG PGF VSS sky130_fd_pr__res_high_po w=0.35 l=1100",
              f"xrpgf PG PGF VSS sky130_fd_pr__res_high_po w=0.35 l={length}")]
 
 
+SLOPE_OUT = "xfall_out fall_sink fall_gain VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 mult={0} m={0}"
+SLOPE_SWITCH = "xfall_to_a A {} fall_sink VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1"
+INPUT_LOAD = "xin_load in_gate VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2.1 mult={0} m={0}"
+
+
+def slope_gain(copies):
+    return [("ldo_slope.spice", SLOPE_OUT.format(1), SLOPE_OUT.format(copies))]
+
+
+SLOPE_OFF = [("ldo_slope.spice", SLOPE_SWITCH.format("fall_on"), SLOPE_SWITCH.format("VSS"))]
+
+
 SETTINGS = {
-    "b_committed": ("B", "Cc 1.18/0.8/0.5 pF, C_B 1.35 pF, points 0.15 and 0.3 mA, booster on", []),
-    "b_no_segments": ("B", "Cc 0.5 pF fixed", SEGMENTS_NONE),
-    "b_large_segments": ("B", "Cc 1.48/0.88/0.5 pF", SEGMENTS_LARGE),
-    "b_cb_1p0": ("B", "C_B 1.0 pF", [mim("ldo_core.spice", "xcb", "VBAT B", 26, 22.5)]),
-    "b_cb_0p5": ("B", "C_B 0.5 pF", [mim("ldo_core.spice", "xcb", "VBAT B", 26, 15.6)]),
-    "b_points_half": ("B", "switch points 0.075 and 0.15 mA", [slice_width("xrsns", "SNS", 28, 56)],
+    "committed": ("assist", "slope gain 2 (1 copy), bound about 5 uA, Cc 1.18/0.8/0.5 pF", []),
+    "no_assist": ("assist", "slope path off", SLOPE_OFF),
+    "slope_gain_2": ("assist", "slope gain 4 (2 copies)", slope_gain(2)),
+    "slope_gain_4": ("assist", "slope gain 8 (4 copies)", slope_gain(4)),
+    "slope_gain_10": ("assist", "slope gain 20 (10 copies)", slope_gain(10)),
+    "cs_small": ("assist", "Cs 0.5 pF, threshold near 2 V/us", [mim("ldo_slope.spice", "xsense", "VOUT SENSE", 22.4, 15.8)]),
+    "cs_large": ("assist", "Cs 2 pF, threshold near 0.5 V/us", [mim("ldo_slope.spice", "xsense", "VOUT SENSE", 22.4, 31.7)]),
+    "input_half": ("assist", "input amplifier at half its current, longer lag",
+                   [("ldo_slope.spice", INPUT_LOAD.format(2), INPUT_LOAD.format(1))]),
+    "b_no_segments": ("schedule", "Cc 0.5 pF fixed", SEGMENTS_NONE),
+    "b_large_segments": ("schedule", "Cc 1.48/0.88/0.5 pF", SEGMENTS_LARGE),
+    "b_cb_1p0": ("schedule", "C_B 1.0 pF", [mim("ldo_core.spice", "xcb", "VBAT B", 26, 22.5)]),
+    "b_points_half": ("schedule", "switch points 0.075 and 0.15 mA", [slice_width("xrsns", "SNS", 28, 56)],
                       [{"iload": "70u", "segs": "2"}, {"iload": "140u", "segs": "1"}]),
-    "b_points_double": ("B", "switch points 0.3 and 0.6 mA", [slice_width("xrsns", "SNS", 28, 14)],
+    "b_points_double": ("schedule", "switch points 0.3 and 0.6 mA", [slice_width("xrsns", "SNS", 28, 14)],
                         [{"iload": "280u", "segs": "2"}, {"iload": "560u", "segs": "1"}]),
-    "b_hysteresis_wide": ("B", "hysteresis about 40 %", hysteresis(4)),
-    "b_booster_off": ("B", "output cascode 40/1 on VCN, no booster", BOOSTER_OFF),
-    "a_boost_off": ("A", "no boost (IPASS slice 1:33000)", [slice_width("xripass", "IPASS", 2.8, 0.42)]),
-    "a_boost_1to3000": ("A", "boost scale 1:3000", [slice_width("xripass", "IPASS", 2.8, 4.7)]),
-    "a_boost_1to1000": ("A", "boost scale 1:1000", [slice_width("xripass", "IPASS", 2.8, 14)]),
-    "a_hold_short": ("A", "hold about 0.5 us", hold(11)),
-    "a_hold_long": ("A", "hold about 2 us", hold(22.2)),
-    "a_cs_small": ("A", "Cs 0.6 pF, threshold near 1.6 V/us", sense(17)),
-    "a_cs_large": ("A", "Cs 1.2 pF, threshold near 0.8 V/us", sense(24)),
-    "a_tracking_fast": ("A", "replica low-pass 1 us", tracking(550)),
-    "a_tracking_slow": ("A", "replica low-pass 4 us", tracking(2200)),
+    "b_hysteresis_wide": ("schedule", "hysteresis about 40 %", hysteresis(4)),
+    "b_booster_off": ("schedule", "output cascode 40/1 on VCN, no booster", BOOSTER_OFF),
+    "tracking_fast": ("tracking", "replica low-pass 1 us", tracking(550)),
+    "tracking_slow": ("tracking", "replica low-pass 4 us", tracking(2200)),
 }
 
 
@@ -195,16 +198,14 @@ def run_setting(name, changes, out):
     figures["release_peak_v"] = printed(log, "peak_v")
     figures["release_dip_mv"] = printed(log, "dip_mv")
     figures["margin"] = smallest_margin(folder, loop_points(name), "loop_")
-    figures["boosted"] = smallest_margin(folder, BOOST_POINTS, "boost_")
     return figures
 
 
-def row(route, what, figures):
+def row(part, what, figures):
     margin, where = figures["margin"]
-    boosted, boosted_where = figures["boosted"]
-    return (f"| {route} | {what} | {figures['undershoot_mv']:.0f} | {figures['overshoot_mv']:.0f} | "
+    return (f"| {part} | {what} | {figures['undershoot_mv']:.0f} | {figures['overshoot_mv']:.0f} | "
             f"{figures['release_peak_v']:.3f} | {figures['release_dip_mv']:.0f} | {figures['late_pp_mv']:.2f} | "
-            f"{margin:.1f} ({where}) | {boosted:.1f} ({boosted_where}) |")
+            f"{margin:.1f} ({where}) |")
 
 
 def main(argv=None):
@@ -214,9 +215,9 @@ def main(argv=None):
     parser.add_argument("-j", type=int, default=2, help="settings run at once, one ngspice each")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
-    rows = ["| route | setting | undershoot (mV) | overshoot after the dip (mV) | release peak, 1.8 V (V) | "
-            "release dip, 1.8 V (mV) | late peak-to-peak (mV) | smallest margin (deg) | smallest margin, boost held on (deg) |",
-            "|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| part | setting | undershoot (mV) | overshoot after the dip (mV) | release peak, 1.8 V (V) | "
+            "release dip, 1.8 V (mV) | late peak-to-peak (mV) | smallest margin (deg) |",
+            "|---|---|---|---|---|---|---|---|"]
     names = args.only or list(SETTINGS)
     unknown = [name for name in names if name not in SETTINGS]
     if unknown:
@@ -225,8 +226,8 @@ def main(argv=None):
         results = pool.map(run_setting, names, [SETTINGS[name][2] for name in names],
                            [args.out] * len(names))
         for name, figures in zip(names, results):
-            route, what = SETTINGS[name][:2]
-            rows.append(row(route, what, figures))
+            part, what = SETTINGS[name][:2]
+            rows.append(row(part, what, figures))
             print(rows[-1], flush=True)
     table = os.path.join(args.out, "table.md")
     with open(table, "w") as handle:
