@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each failure met while the regulator was built, with its cause and its fix, and the measurements behind the open rows. The figures of the sections before Layout come from the schematic, taken before the core was drawn. Figures marked *sign-off run* come from ``signoff run signoff/ldo.toml`` on the committed netlists: the first cut's of 2026-12-22 where the text says first cut, and the schematic of 2026-12-23 otherwise. Figures marked *extracted sign-off run* come from the same command after the core was drawn, with ldo_core extracted (capacitance only) and ldo_bias and ldo_divider still schematics. The section Layout compares the two. Figures marked *settings sweep* come from ``make settings`` (``tools/settings.py``) at tt. Figures marked *scratch* come from single ``signoff sim`` runs on an intermediate netlist, named in the note, and were not repeated on the final one. Figures marked *block bench* come from a block's own bench run alone, in a folder outside the project.
+These notes keep each failure met while the regulator was built, with its cause and its fix, and the measurements behind the open rows. The figures of the sections before Layout come from the schematic, taken before the core was drawn. Figures marked *sign-off run* come from ``signoff run signoff/ldo.toml`` on the committed netlists: the first cut's of 2026-12-22 where the text says first cut, and the schematic of 2026-12-23 otherwise. Figures marked *extracted sign-off run* come from the same command after the core was drawn, with ldo_core extracted (capacitance only) and ldo_bias and ldo_divider still schematics. The section Layout compares the two. Figures marked *settings sweep* come from ``make settings`` (``tools/settings.py``) at tt. Figures marked *scratch* come from single ``signoff sim`` runs on an intermediate netlist, named in the note, and were not repeated on the final one. Figures marked *block bench* come from a block's own bench run alone, in a folder outside the project. Every section but Slew assist and the end of Run time describes the design as it stood when it was measured. Route A, which several of them name, was removed with the slew assist, and its rows and benches went with it.
 
 Load step
 ---------
@@ -393,6 +393,157 @@ Records of the undershoot
 Held-active margin
    Not run. Held on by a bench current on FALL_CMP, the trip would send the gain stage's standing output and the held excess to A as DC current, by estimate several times the amplifier's light-load tail of 0.1 uA, which the loop could not balance at 0.1 mA. The loop bench has no held state, and the transient rows (late peak-to-peak under 10 mV on every step, release, range and train case at every corner, extracted sign-off run) stand in for it.
 
+Settings sweep
+   Each line changes one setting of the committed design and runs, at tt on the schematic, the 0.1 to 30 mA step in the 1.1 V range, the release in the 1.8 V range and the loop in the 1.1 V range at 0.1, 1, 10 and 30 mA and held just below each switch point (``make settings`` on the netlists of c4084c2, 2026-12-24). The schematic is kinder to a strong assist than the extracted core: gain 4 reads 224 mV with 30 mV of overshoot here, and 359 mV with a highest output of 2.90 V extracted (Records of the undershoot). A Cs of 2 pF, which lowers the threshold to about 0.5 V/us, leaves a limit cycle after the release (175 mV late peak-to-peak).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - part
+        - setting
+        - undershoot (mV)
+        - overshoot after the dip (mV)
+        - release peak, 1.8 V (V)
+        - release dip, 1.8 V (mV)
+        - late peak-to-peak (mV)
+        - smallest margin (deg)
+      * - assist
+        - slope gain 2 (1 copy), bound about 5 uA, Cc 1.18/0.8/0.5 pF
+        - 378
+        - 431
+        - 2.367
+        - 1165
+        - 0.02
+        - 51.4 (iload=140u segs=2)
+      * - assist
+        - slope path off
+        - 879
+        - 472
+        - 2.367
+        - 1165
+        - 0.02
+        - 51.4 (iload=140u segs=2)
+      * - assist
+        - slope gain 4 (2 copies)
+        - 224
+        - 30
+        - 2.367
+        - 1165
+        - 0.01
+        - 51.4 (iload=140u segs=2)
+      * - assist
+        - slope gain 8 (4 copies)
+        - 308
+        - 30
+        - 2.367
+        - 1165
+        - 0.01
+        - 51.4 (iload=140u segs=2)
+      * - assist
+        - slope gain 20 (10 copies)
+        - 333
+        - 30
+        - 2.367
+        - 1165
+        - 0.01
+        - 51.4 (iload=140u segs=2)
+      * - assist
+        - Cs 0.5 pF, threshold near 2 V/us
+        - 695
+        - 462
+        - 2.368
+        - 1163
+        - 0.02
+        - 51.4 (iload=140u segs=2)
+      * - assist
+        - Cs 2 pF, threshold near 0.5 V/us
+        - 188
+        - 1760
+        - 2.367
+        - 988
+        - 175.17
+        - 51.5 (iload=140u segs=2)
+      * - assist
+        - input amplifier at half its current, longer lag
+        - 258
+        - 1157
+        - 2.368
+        - 1165
+        - 0.01
+        - 51.4 (iload=140u segs=2)
+      * - schedule
+        - Cc 0.5 pF fixed
+        - 542
+        - 448
+        - 2.368
+        - 1801
+        - 0.02
+        - 56.7 (iload=1m)
+      * - schedule
+        - Cc 1.48/0.88/0.5 pF
+        - 309
+        - 424
+        - 2.367
+        - 854
+        - 0.01
+        - 40.7 (iload=140u segs=2)
+      * - schedule
+        - C_B 1.0 pF
+        - 224
+        - 30
+        - 2.287
+        - 1053
+        - 0.01
+        - 43.8 (iload=140u segs=2)
+      * - schedule
+        - switch points 0.075 and 0.15 mA
+        - 547
+        - 449
+        - 2.368
+        - 1175
+        - 0.02
+        - 56.7 (iload=1m)
+      * - schedule
+        - switch points 0.3 and 0.6 mA
+        - 325
+        - 426
+        - 2.368
+        - 1159
+        - 0.01
+        - 36.5 (iload=280u segs=2)
+      * - schedule
+        - hysteresis about 40 %
+        - 377
+        - 431
+        - 2.367
+        - 1165
+        - 0.02
+        - 51.4 (iload=140u segs=2)
+      * - schedule
+        - output cascode 40/1 on VCN, no booster
+        - 317
+        - 427
+        - 2.382
+        - 1201
+        - 0.01
+        - 45.9 (iload=140u segs=2)
+      * - tracking
+        - replica low-pass 1 us
+        - 397
+        - 375
+        - 2.451
+        - 981
+        - 0.01
+        - 51.4 (iload=140u segs=2)
+      * - tracking
+        - replica low-pass 4 us
+        - 372
+        - 288
+        - 2.324
+        - 817
+        - 0.07
+        - 51.4 (iload=140u segs=2)
+
 Rest check
    The light-load accuracy runs (0.1 mA, both ranges, 30 mismatch samples at tt, as sign-off runs every mismatch row) start from the operating point, run 20 us, and pull the assist's enable low at 10 us. The output moved by 0.001 to 0.035 mV and its late peak-to-peak stayed at most 0.23 mV (extracted sign-off run). The plan asked these samples at every corner; sign-off runs mismatch rows at the typical corner only.
 
@@ -613,6 +764,8 @@ At tt and ff_hot every fitted parameter is the same to the six digits that the c
 
 The models configuration spent 130 CPU-minutes on 392 runs. The accuracy row's 120 mismatch operating points took the most (46 CPU-minutes, up to 96 s each), because source stepping fails on many samples and each then pays the 300 us transient. Then come the loop bench (19 CPU-minutes over 66 runs), the start-up bench (15), step (11), range (11) and function (7.5, the longest single runs at 134 to 158 s). The model bench took 78 to 149 s a corner, against about 6 minutes before.
 
+With the slew assist (CI run of c4084c2, 2026-12-24, 8 cores) the whole of ``.ci/run`` took 12 minutes 3 seconds. ``signoff run signoff/ldo_core.toml`` took about 1.5 minutes (SIGNOFF PASS), and ``signoff run signoff/ldo.toml`` about 10.5 minutes: 523 s for the rows and 103 s for the two circuit faults. Against the run of 13f68d9 the boost, threshold and slew-timing benches are gone, the step bench has 12 runs a corner against 6, the light-load accuracy runs each add a 20 us transient, and the slew bench runs the assist alone under 30 samples. Sign-off noted that operating points of the loop, step, dc, psr, range, quiescent, release, offset and headroom benches converged only by the transient fallback at some points; how many was not counted.
+
 Supply rejection
 ----------------
 
@@ -762,6 +915,8 @@ Schematic against extracted core
 
 Behavioural model
 -----------------
+
+With the slew assist the model's route A boost was replaced by the slope path: a sense capacitor into a common-gate input with a 2 ns lag, a threshold on the sense current that rises with the pass current, a bounded gain, a first-order lag and a charge drawn from A as the path trips. ``tools/fit_model.py`` fits them from the assist alone on the bias block: the currents at the ends of falling and rising ramps of 1.2 to 6 V/us at two SNS levels give the gain and threshold, the 30 mA/us parabola gives the bound (at its steepest point), the lag (against the static law at half the bound) and the trip's charge (what the transistors drew beyond the lagged law). The model's undershoot is 98 to 160 % above the transistors' on the extracted core (extracted sign-off run), so model_agreement is open. The transistor path's transfer on slow ramps is irregular, because its trip is regenerative and fires or not near the threshold, and the charge it draws as it trips is most of its help; a lagged static law cannot follow either. An earlier fit with the bound taken as the parabola's highest current (the trip's pulse, 56 uA) and no charge gave 112 to 144 % at tt (scratch).
 
 ``model/ldo.va`` describes the regulator by its equations. The input pair's tail is split by a tanh and clamped by the folding sinks, the output cascode is an exponential-to-square law whose booster is an integrator, and node A has its capacitance and a loss that grows with the cascode current. Cc and its two segments are parked on a replica of A by a smooth function of the pass current, C_B holds B's parasitics, the follower is given by its gain, offset and output conductance, and the pass device is a smooth exponential-to-square law with channel-length modulation and mobility reduction. Each replica slice is the pass device's law at a gate shift of its own, over a ratio and under the soft limit of its VBP limiter, and the tail and tracking slices see PG through the 2 us low-pass. The slope detector is a sense capacitor into the input lag of its common-gate stage, and a hold capacitor that a smooth threshold fills and a resistor empties, so the boost needs no timer. The divider takes either tap by a smooth function of SEL. The model leaves out the ready latch, the hold-off while BIAS_OK is low, the detector's lockout and blanking and the schedule's hysteresis, so it describes a regulator that has powered up.
 

@@ -24,7 +24,7 @@ A folded-cascode error amplifier with a PMOS input pair drives a PMOS source fol
 
 The [datasheet](doc/datasheet.rst) gives every row with its typical and worst figures, the pins, the operating conditions and the main curves.
 
-The figures come from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of CI_COMMIT (2026-12-24), with the core (amplifier, buffer, schedule, slew assist, Cc, its segments and C_B) drawn by `layout/ldo_core.py` and extracted with its wiring capacitance, and ldo_bias and ldo_divider as schematics. The corners are those of the lock: tt (3.0 V, 27 C), ss_cold (ss, 2.8 V, 0 C, high resistors and capacitors) and ff_hot (ff, 3.3 V, 85 C, low). Mismatch rows ran 30 fixed-seed samples at tt. The column "from" says whether the row's bench ran the extracted core in the regulator or a block's schematic alone. The rows under the line are the project's own.
+The figures come from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of c4084c2 (2026-12-24), with the core (amplifier, buffer, schedule, slew assist, Cc, its segments and C_B) drawn by `layout/ldo_core.py` and extracted with its wiring capacitance, and ldo_bias and ldo_divider as schematics. The corners are those of the lock: tt (3.0 V, 27 C), ss_cold (ss, 2.8 V, 0 C, high resistors and capacitors) and ff_hot (ff, 3.3 V, 85 C, low). Mismatch rows ran 30 fixed-seed samples at tt. The column "from" says whether the row's bench ran the extracted core in the regulator or a block's schematic alone. The rows under the line are the project's own.
 
 | row | limit | over the corners | worst at | from | status |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The figures come from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clo
 | phase_margin_schedule_low, 0.14 mA in either state | 45 deg min | 48.7 to 67.9 deg | ff_hot | extracted core | met |
 | phase_margin_schedule_high, 0.28 mA in either state | 45 deg min | 52.3 to 72.2 deg | ff_hot | extracted core | met |
 | rest_moved, output moved by the assist at rest, 0.1 mA | 1 mV | 0.035 mV worst sample | tt, 1.8 V | extracted core | met |
-| late_rest, peak-to-peak at rest with the assist on | 10 mV | LATE_REST | tt | extracted core | met |
+| late_rest, peak-to-peak at rest with the assist on | 10 mV | 0.23 mV worst sample | tt | extracted core | met |
 | ea_offset, amplifier alone | 15 mV | 5.9 mV worst sample | tt | ldo_ea schematic | met |
 | headroom, B above A at 30 mA | 0.35 V min | 0.209 to 1.198 V | ss_cold, 1.8 V | extracted core | open |
 | ea_gain, amplifier's gain at 30 mA | 60 dB min | 60.7 to 82.3 dB | ss_cold, 1.8 V | extracted core | met |
@@ -100,7 +100,7 @@ make test    # gm/ID tables, layout and its matching check, unit tests, then bot
 
 `signoff` is the project's sign-off tool, which this project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row, cell and fault that is not met or not built yet is listed in `signoff/pending`, which `make test` prints. While these stand, the verdict is SIGNOFF OPEN.
 
-`make test` draws the core, checks the placement of its matched devices (`make check-layout`), and runs `signoff run signoff/ldo_core.toml` (DRC, LVS and the loop's margin with the drawn core, about a minute) and then `signoff run signoff/ldo.toml` (every row with the extracted core, the model bench and two circuit faults, about SPEC_MIN minutes). The whole of `.ci/run` took CI_TIME of wall time on 8 cores on a clean clone of CI_COMMIT (2026-12-24); the design notes, Run time, give the parts. While designing, `signoff sim signoff/ldo.toml BENCH --corner tt --schematic` runs any bench on the schematic at about a fifth of the extracted run's time. Longer runs stay outside CI: `make settings` runs the sweep of the slew assist's and the schedule's settings that the design notes tabulate, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes its table into the design notes, `make records` runs the model's records of undershoot and supply rejection at each corner, and `make datasheet` writes the datasheet's table and curves from the last sign-off run.
+`make test` draws the core, checks the placement of its matched devices (`make check-layout`), and runs `signoff run signoff/ldo_core.toml` (DRC, LVS and the loop's margin with the drawn core, about a minute) and then `signoff run signoff/ldo.toml` (every row with the extracted core, the model bench and two circuit faults, about 11 minutes). The whole of `.ci/run` took 12 minutes 3 seconds of wall time on 8 cores on a clean clone of c4084c2 (2026-12-24); the design notes, Run time, give the parts. While designing, `signoff sim signoff/ldo.toml BENCH --corner tt --schematic` runs any bench on the schematic at about a fifth of the extracted run's time. Longer runs stay outside CI: `make settings` runs the sweep of the slew assist's and the schedule's settings that the design notes tabulate, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes its table into the design notes, `make records` runs the model's records of undershoot and supply rejection at each corner, and `make datasheet` writes the datasheet's table and curves from the last sign-off run.
 
 ## Files
 
