@@ -3,7 +3,7 @@ Bouvane datasheet
 
 Bouvane is a low-dropout regulator for the digital core of a capsule-endoscope image sensor, on SKY130 with the kit's 5 V devices. It supplies 1.8 V or 1.1 V, chosen by one pin, at 0.1 to 30 mA from a battery of 2.8 to 3.3 V, over a die temperature of 0 to 85 C. It needs no external capacitor. Its output carries only the core's own 200 pF of cap_mim_m3_1 on chip.
 
-A folded-cascode amplifier with a PMOS input pair drives a PMOS source follower, which drives the gate of a 14 mm PMOS pass device. The loop is compensated by Cc from VOUT into the source of the amplifier's regulated output cascode, and Cc is scheduled by the pass current from 1.18 pF below 0.15 mA to 0.5 pF above 0.3 mA. A slew assist senses VOUT through 1 pF and, while the output falls faster than about 1.1 V/us, draws up to about 5 uA from the source of the output cascode, which pulls the pass gate down; it is silent at rest and blanked for about 3 us after a change of range. A soft start on the reference and a ready latch hold the pass device off until the amplifier has settled after power-up, and BIAS_OK holds it off while the bias current is missing.
+A folded-cascode amplifier with a PMOS input pair drives a PMOS source follower, which drives the gate of a 14 mm PMOS pass device. The loop is compensated by Cc from VOUT into the source of the amplifier's regulated output cascode, and Cc is scheduled by the pass current from 1.18 pF below 0.15 mA to 0.5 pF above 0.3 mA. A slew assist senses VOUT through 1 pF and, while the output falls faster than about 1.1 V/us, draws up to about 6 uA from the source of the output cascode, which pulls the pass gate down; it is silent at rest and blanked for about 3 us after a change of range. A soft start on the reference and a ready latch hold the pass device off until the amplifier has settled after power-up, and BIAS_OK holds it off while the bias current is missing.
 
 The undershoot on a 0.1 to 30 mA load step, the regulator's main figure, is 337 to 468 mV over the corners against the 100 mV that the specification asks, and it is not met. The overshoot after the dip, the peaks of the faster steps and of a train of steps, the peak and dip of a release, the headroom at the slow cold corner, the assist's lag and the model's agreement are not met either. The table below gives every row.
 
@@ -68,7 +68,7 @@ The rows and their limits are the specification's, with the project's own rows a
 Ground current and area
 -----------------------
 
-The ground current at 0.1 mA, with the load returned apart and taken from a transient at tt, is 52.9 uA in the 1.1 V range and 56.6 uA in the 1.8 V range, against the specification's 100 uA; the slew assist draws 3.7 uA of it (slew bench, schematic). The drawn core measures 329.0 by 519.3 um (ldo_core.area_um2 = 1.709e5 um2, ``signoff run signoff/ldo_core.toml`` of 2026-12-24, SIGNOFF PASS with clean DRC in Magic and KLayout and an LVS match in netgen). The pass device, its replicas, ldo_bias and ldo_divider are not drawn.
+The ground current at 0.1 mA, with the load returned apart and taken from a transient at tt, is 52.9 uA in the 1.1 V range and 56.6 uA in the 1.8 V range, against the specification's 100 uA; the slew assist draws 3.4 to 4.1 uA of it over the corners (slew bench, ldo_slew's schematic alone). The drawn core measures 329.0 by 519.3 um (ldo_core.area_um2 = 1.709e5 um2, ``signoff run signoff/ldo_core.toml`` of 2026-12-24, SIGNOFF PASS with clean DRC in Magic and KLayout and an LVS match in netgen). The pass device, its replicas, ldo_bias and ldo_divider are not drawn.
 
 Curves
 ------

@@ -338,19 +338,19 @@ Slew assist
 Routes A and B left the undershoot at 652 to 808 mV on the extracted core, because both scale their help with the pass current, which is smallest when the step begins. The plan's fourth revision replaced route A's boost with a slew assist: a slope path and an error path into B, each silent at rest, with a release ceiling on their rising halves. What is built is the slope path's sinking half, blanked for 3 us after a SEL edge. Route A's boost, timers, lockout and IPASS slice are gone, with the boost, threshold and slew_timing benches and rows.
 
 The slope path (ldo_slope)
-   Cs of 1 pF from VOUT lands on a class-AB common gate whose gates a local amplifier (about 2 uA) drives, so the sense current does not wait for SENSE to move by n*UT. Half copies of the sense current meet a threshold of about 0.55 uA plus a fifth of the schedule's SNS current on FALL_CMP, which a clamp holds 0.17 V below its trip. The trip drives, through a NOR with the enable, a switch that steers a biased gain stage's output between A and VBAT. A small capacitor from the switch's gate back to FALL_CMP makes the trip regenerative, and a second one presets the gain stage. The current reaches B through the output cascode, so nothing of the assist sits on B. The standing current of the assist is 3.7 uA at tt (slew bench, schematic). Its rest current into A is 0.3 pA, and on 0.5 V/us ramps it gives at most 0.02 nA, over 30 mismatch samples at tt (extracted sign-off run).
+   Cs of 1 pF from VOUT lands on a class-AB common gate whose gates a local amplifier (about 2 uA) drives, so the sense current does not wait for SENSE to move by n*UT. Half copies of the sense current meet a threshold of about 0.55 uA plus a fifth of the schedule's SNS current on FALL_CMP, which a clamp holds 0.17 V below its trip. The trip drives, through a NOR with the enable, a switch that steers a biased gain stage's output between A and VBAT. A small capacitor from the switch's gate back to FALL_CMP makes the trip regenerative, and a second one presets the gain stage. The current reaches B through the output cascode, so nothing of the assist sits on B. The standing current of the assist is 3.4 to 4.1 uA over the corners (slew bench on ldo_slew's schematic alone, nominal). Its rest current into A is 0.3 pA, and on 0.5 V/us ramps it gives at most 0.02 nA, over 30 mismatch samples at tt (extracted sign-off run).
 
 Lag of the slope path
-   The first cut (block bench, 30 fF on each wire, 50 fF on SENSE) reached half its bound 36 to 38 ns behind its own static transfer on the 30 mA/us parabola (slew bench, schematic). A common gate whose rest current is below the sense current lags by about n*UT over the slope, near 18 ns at 3.7 V/us and 85 C, and doubling its rest current saved 4 ns. Driving both common-gate gates from a local amplifier took the lag to 17 to 20 ns on the block bench, and 19 ns at ff_hot and 16 ns at tt on the slew bench with the committed gain (schematic). Over 30 mismatch samples at tt it spreads from 1.9 to 25.5 ns (extracted sign-off run). The rest is the comparison node, which must rise about 0.5 V on half the excess current before the trip, and about 2 ns per extra uA was the best any change gave. The plan asks about 10 ns, and the row slope_lag (12 ns) is open.
+   The first cut (block bench, 30 fF on each wire, 50 fF on SENSE) reached half its bound 36 to 38 ns behind its own static transfer on the 30 mA/us parabola (slew bench, schematic). A common gate whose rest current is below the sense current lags by about n*UT over the slope, near 18 ns at 3.7 V/us and 85 C, and doubling its rest current saved 4 ns. Driving both common-gate gates from a local amplifier took the lag to 17 to 20 ns on the block bench, and 16.1, 22.6 and 19.1 ns at tt, ss_cold and ff_hot on the slew bench with the committed gain (schematic, nominal). Over 30 mismatch samples at tt it spreads from 1.9 to 25.5 ns (extracted sign-off run). The rest is the comparison node, which must rise about 0.5 V on half the excess current before the trip, and about 2 ns per extra uA was the best any change gave (block bench). The plan asks about 10 ns, and the row slope_lag (12 ns) is open.
 
 Error path, taken out
-   A transconductor on FB against the soft reference was built (two PMOS pairs of 320 um2 a side, a dead zone of 17.6 mV at tt set by 0.3 uA across a poly resistor in each degenerated pair, 1.2 to 1.4 mV of edge sigma over 90 mismatch samples, rest current into A and B below 0.14 nA; block bench). Its lag was 155 to 200 ns against the plan's 30, because a 0.6 uA budget must charge FB's 0.45 pF load and its mirror gates. In the regulator (tt, schematic) it limit-cycled at 30 mA whenever its sourcing half could reach B (0.4 to 2 V peak-to-peak), and its sinking half alone, with the slope path, sent the output to 2.92 V during start-up and to 2.98 V on a range change to 1.8 V, where FB lags the soft reference or the new tap by far more than the dead zone for microseconds. peak_startup and peak_range were met before, so the path is not in the design.
+   A transconductor on FB against the soft reference was built (two PMOS pairs of 320 um2 a side, a dead zone of 17.6 mV at tt set by 0.3 uA across a poly resistor in each degenerated pair, 1.2 to 1.4 mV of edge sigma over 90 mismatch samples, rest current into A and B below 0.14 nA; block bench). Its lag was 155 to 200 ns against the plan's 30, because a 0.6 uA budget must charge FB's 0.45 pF load and its mirror gates. In the regulator it limit-cycled at 30 mA whenever its sourcing half could reach B (0.4 to 2 V peak-to-peak; tt, schematic, scratch), and its sinking half alone, with the slope path, sent the output to 2.92 V during start-up and to 2.98 V on a range change to 1.8 V (signoff sim at tt on the schematic), where FB lags the soft reference or the new tap by far more than the dead zone for microseconds. peak_startup and peak_range were met before, so the path is not in the design.
 
 Rising halves and the release ceiling, taken out
    The slope path's rising half (gain about 14, bound 90 uA) and the error path's sourcing half were built, with a release ceiling that steered the lifting current to VSS once the pass current fell below 0.05 mA (trip at 0.10 to 0.11 uA of SNS, 63 to 110 ns). In the regulator (tt, a start-up from uic and a 30 mA step at 60 us, scratch) every combination that let any current lift B held the loop in a limit cycle of 0.2 to 2 V at 30 mA, and every combination without one was quiet (late peak-to-peak near 1 uV). Nothing lifts B, so the ceiling is not needed, and the release is the amplifier's alone, as before.
 
 Gain and bound of the slope path
-   At a gain of 20 and a bound of 90 uA the path pulled B 0.6 V below its full-load level within 50 ns of the edge, the pass device passed tens of mA while the load had reached 2 mA, and the output went to 2.99 V (scratch, tt, schematic, the faster input). In the extracted core at tt the Ahuja path and the path together took B from 1.42 to 1.05 V and PG from 2.24 to 1.99 V within 80 ns, where the pass device carries about 15 mA and the load 2.4 mA (scratch, gain 4). The extracted core is more sensitive than the schematic: at gain 4 the schematic at tt gave 224 mV with a highest output of 1.13 V, and the extracted core 359 mV with 2.90 V. The committed gain is about 2 with a bound near 5 uA, and the step's overshoot after the dip stays open (621 to 1228 mV, extracted sign-off run).
+   At a gain of 20 and a bound of 90 uA the path pulled B 0.6 V below its full-load level within 50 ns of the edge, the pass device passed tens of mA while the load had reached 2 mA, and the output went to 2.99 V (scratch, tt, schematic, the faster input). In the extracted core at tt the Ahuja path and the path together took B from 1.42 to 1.05 V and PG from 2.24 to 1.99 V within 80 ns, where the pass device carries about 15 mA and the load 2.4 mA (scratch, gain 4). The extracted core is more sensitive than the schematic: at gain 4 the schematic at tt gave 224 mV with a highest output of 1.13 V, and the extracted core 359 mV with 2.90 V. The committed path gives 0.9 to 1.6 uA per V/us of falling slope past a threshold of 0.75 to 1.33 V/us, bounded at 5.9 to 6.8 uA (slew bench, nominal, three corners), and the step's overshoot after the dip stays open (621 to 1228 mV, extracted sign-off run).
 
 Range changes
    A change from 1.8 to 1.1 V at 30 mA slews the output down at 150 V/us, which the path cannot tell from a load step. Unblanked, it took PG down and the output to 2.83 V (tt, schematic). Route A's select blanking (a starved inverter and 1 pF, about 3 us after either edge) now holds the assist's enable low, which is a change to the plan, which dropped the blanking with route A.
@@ -368,33 +368,33 @@ Records of the undershoot
       * - none: the slope path switched off
         - 874 mV (tt)
         - 1.57 V
-        - 0.06 mV
+        - 0.03 mV
       * - 0: the first cuts, both halves of the slope path at gain 20 and bound 90 uA, the error path and the ceiling (schematic, tt only)
         - 847 mV
         - 2.98 V
         - 2025 mV, a limit cycle
-      * - 1: sinking half only, gain 4, bound 9 uA
+      * - 1: sinking half only, two output copies, bound about 12 uA
         - 359 / 319 / 450 mV
         - 2.90 / 2.71 / 3.11 V
         - under 0.03 mV
-      * - 2: gain 2, bound 5 uA
+      * - 2: half the output copies of attempt 1, bound about 6 uA
         - 391 / 352 / 484 mV
         - 1.84 / 2.26 / 1.95 V
         - under 0.05 mV
-      * - 3, committed: gain 2, with the gain stage's preset
+      * - 3, committed: one output copy, with the gain stage's preset
         - 377 / 337 / 468 mV
         - 1.90 / 2.33 / 2.02 V
         - under 0.05 mV
 
    Attempts 1 and 2 ran on copies of the tree with the one change, and attempt 3 is the CI run of this design (extracted sign-off run). In the 1.8 V range the three give 375 / 341 / 462, 437 / 395 / 538 and 417 / 373 / 516 mV.
 
-   What limits it: the slope path's lag (17 to 20 ns against the plan's 10) and the extracted core's sensitivity to B, where a stronger path sends the output to the battery before the load has grown. The what-ifs in the plan put a 20 ns lag at about 157 mV with a fast error path beside it, and the error path could not be built fast enough in its current budget.
+   What limits it: the slope path's lag (17 to 20 ns against the plan's 10) and the extracted core's sensitivity to B, where a stronger path sends the output to the battery before the load has grown. The what-ifs in the plan put a slope path of gain 10 and 20 ns lag at about 157 mV with an error path of 50 ns lag beside it, and the error path could not be built faster than 155 ns in its current budget.
 
 Held-active margin
    Not run. Held on by a bench current on FALL_CMP, the trip would send the gain stage's standing output and the held excess to A as DC current, by estimate several times the amplifier's light-load tail of 0.1 uA, which the loop could not balance at 0.1 mA. The loop bench has no held state, and the transient rows (late peak-to-peak under 10 mV on every step, release, range and train case at every corner, extracted sign-off run) stand in for it.
 
 Settings sweep
-   Each line changes one setting of the committed design and runs, at tt on the schematic, the 0.1 to 30 mA step in the 1.1 V range, the release in the 1.8 V range and the loop in the 1.1 V range at 0.1, 1, 10 and 30 mA and held just below each switch point (``make settings`` on the netlists of c4084c2, 2026-12-24). The schematic is kinder to a strong assist than the extracted core: gain 4 reads 224 mV with 30 mV of overshoot here, and 359 mV with a highest output of 2.90 V extracted (Records of the undershoot). A Cs of 2 pF, which lowers the threshold to about 0.5 V/us, leaves a limit cycle after the release (175 mV late peak-to-peak).
+   Each line changes one setting of the committed design and runs, at tt on the schematic, the 0.1 to 30 mA step in the 1.1 V range, the release in the 1.8 V range and the loop in the 1.1 V range at 0.1, 1, 10 and 30 mA and held just below each switch point (``make settings`` on the netlists of c4084c2, 2026-12-24). The schematic is kinder to a strong assist than the extracted core: gain 4 reads 224 mV with 30 mV of overshoot here, and 359 mV with a highest output of 2.90 V extracted (Records of the undershoot). A Cs of 2 pF, which lowers the threshold to about 0.5 V/us, leaves a limit cycle after the step (175 mV late peak-to-peak).
 
    .. list-table::
       :header-rows: 1

@@ -129,7 +129,7 @@ Routes A and B together left the undershoot at 652 to 806 mV on the extracted co
      - rows peak_release, release_dip and late_release (open and listed for the first two); row second_edge (a train of steps every 2 us) with late_step_train and peak_step_train.
    * - While the slope path is active it adds about 20 pF to Cc, and the minor loop crosses near 17 MHz at 0.1 mA and 70 to 90 MHz from 1 mA up, near its own lag and the follower's pole. Only the dead zone ends a ring, and no bench looked at the active state.
      - serious
-     - The path's gain is about 4 on the sense current beyond its threshold and its current is bounded near 9 uA, because at gain 20 and 90 uA it pulled B 0.6 V below its full-load level within 50 ns and sent the output to the battery. Its threshold rises with the pass current. The held-active margin was not measured (see the design notes). The transient rows gate.
+     - The path's gain is about 1 to 1.6 on the sense current beyond its threshold, measured on 2 and 4 V/us ramps, and its current is bounded near 6 uA, because at gain 20 and 90 uA it pulled B 0.6 V below its full-load level within 50 ns and sent the output to the battery. Its threshold rises with the pass current. The held-active margin was not measured (see the design notes). The transient rows gate.
      - rows late_step, late_step_small, late_step_fast and peak_step_fast (100 ns edges), late_range and late_range_down (30 mA range changes), late_release.
    * - Found in design: a range change from 1.8 to 1.1 V at 30 mA slews the output down at 150 V/us, which the slope path takes for a load step. It pulled PG down and sent the output to 2.83 V at tt.
      - serious

@@ -2,7 +2,7 @@
 
 Bouvane is a capacitor-less low-dropout regulator on SKY130 for the digital core of a capsule-endoscope image sensor. It delivers 1.8 V or 1.1 V, chosen by one pin, at 0.1 to 30 mA from a 2.8 to 3.3 V battery, over a die temperature of 0 to 85 C. The only output capacitance is the core's own 200 pF of cap_mim_m3_1. Every device is one of the kit's 5 V devices, and every block is a hand-written ngspice netlist.
 
-A folded-cascode error amplifier with a PMOS input pair drives a PMOS source follower, which drives the gate of a 14 mm PMOS pass device. The loop is compensated by Cc from VOUT into the source of the amplifier's output cascode (node A), with C_B from B to VBAT. The output cascode is regulated by a small booster, which keeps the pole of Cc at A high without adding current to the branch. Cc is scheduled by the pass current: two segments sit on A at light load and move to a replica of A as the load rises, so the path carries 1.18 pF below 0.15 mA, 0.8 pF to 0.3 mA and 0.5 pF above. A slew assist senses VOUT through 1 pF and, while the output falls faster than about 1.1 V/us, draws up to about 5 uA from A, which pulls B and the pass gate down through the output cascode. It is silent at rest and on slower slopes, and blanked for about 3 us after a SEL edge. A 1:N replica of the pass device, seen through a 2 us low-pass on its gate, adds load-tracking current to the amplifier's tail and folding sinks, and a diode-connected share of it sits on the pass gate. A soft start on the reference and a ready latch hold the pass device off until the amplifier has settled after power-up, and BIAS_OK holds it off while the bias current is missing.
+A folded-cascode error amplifier with a PMOS input pair drives a PMOS source follower, which drives the gate of a 14 mm PMOS pass device. The loop is compensated by Cc from VOUT into the source of the amplifier's output cascode (node A), with C_B from B to VBAT. The output cascode is regulated by a small booster, which keeps the pole of Cc at A high without adding current to the branch. Cc is scheduled by the pass current: two segments sit on A at light load and move to a replica of A as the load rises, so the path carries 1.18 pF below 0.15 mA, 0.8 pF to 0.3 mA and 0.5 pF above. A slew assist senses VOUT through 1 pF and, while the output falls faster than about 1.1 V/us, draws up to about 6 uA from A, which pulls B and the pass gate down through the output cascode. It is silent at rest and on slower slopes, and blanked for about 3 us after a SEL edge. A 1:N replica of the pass device, seen through a 2 us low-pass on its gate, adds load-tracking current to the amplifier's tail and folding sinks, and a diode-connected share of it sits on the pass gate. A soft start on the reference and a ready latch hold the pass device off until the amplifier has settled after power-up, and BIAS_OK holds it off while the bias current is missing.
 
 ```
                  VBAT
