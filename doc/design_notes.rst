@@ -916,7 +916,7 @@ Schematic against extracted core
 Behavioural model
 -----------------
 
-With the slew assist the model's route A boost was replaced by the slope path: a sense capacitor into a common-gate input with a 2 ns lag, a threshold on the sense current that rises with the pass current, a bounded gain, a first-order lag and a charge drawn from A as the path trips. ``tools/fit_model.py`` fits them from the assist alone on the bias block: the currents at the ends of falling and rising ramps of 1.2 to 6 V/us at two SNS levels give the gain and threshold, the 30 mA/us parabola gives the bound (at its steepest point), the lag (against the static law at half the bound) and the trip's charge (what the transistors drew beyond the lagged law). The model's undershoot is 98 to 160 % above the transistors' on the extracted core (extracted sign-off run), so model_agreement is open. The transistor path's transfer on slow ramps is irregular, because its trip is regenerative and fires or not near the threshold, and the charge it draws as it trips is most of its help; a lagged static law cannot follow either. An earlier fit with the bound taken as the parabola's highest current (the trip's pulse, 56 uA) and no charge gave 112 to 144 % at tt (scratch).
+With the slew assist the model's route A boost was replaced by the slope path: a sense capacitor into a common-gate input with a 2 ns lag, a threshold on the sense current that rises with the pass current, a bounded gain, a first-order lag and a charge drawn from A as the path trips. ``tools/fit_model.py`` fits them from the assist alone on the bias block: the currents at the ends of falling and rising ramps of 1.2 to 6 V/us at two SNS levels give the gain and threshold, the 30 mA/us parabola gives the bound (at its steepest point), the lag (against the static law at half the bound) and the trip's charge (what the transistors drew beyond the lagged law). The model's undershoot is 98 to 160 % above the transistors' on the extracted core (extracted sign-off run), so model_agreement is open. The transistor path's transfer on slow ramps is irregular, because its trip is regenerative and fires or not near the threshold, and the charge it draws as it trips is most of its help; a lagged static law cannot follow either. An earlier fit with the bound taken as the parabola's highest current (the trip's pulse, 56 uA) and no charge gave 112 to 144 % at tt (scratch). Forcing the fitted gain to 20, as a relay would have it, gave 11 % at tt but 53 % at ss_cold and 56 % at ff_hot (scratch), so it was not kept.
 
 ``model/ldo.va`` describes the regulator by its equations. The input pair's tail is split by a tanh and clamped by the folding sinks, the output cascode is an exponential-to-square law whose booster is an integrator, and node A has its capacitance and a loss that grows with the cascode current. Cc and its two segments are parked on a replica of A by a smooth function of the pass current, C_B holds B's parasitics, the follower is given by its gain, offset and output conductance, and the pass device is a smooth exponential-to-square law with channel-length modulation and mobility reduction. Each replica slice is the pass device's law at a gate shift of its own, over a ratio and under the soft limit of its VBP limiter, and the tail and tracking slices see PG through the 2 us low-pass. The slope detector is a sense capacitor into the input lag of its common-gate stage, and a hold capacitor that a smooth threshold fills and a resistor empties, so the boost needs no timer. The divider takes either tap by a smooth function of SEL. The model leaves out the ready latch, the hold-off while BIAS_OK is low, the detector's lockout and blanking and the schedule's hysteresis, so it describes a regulator that has powered up.
 
