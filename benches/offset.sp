@@ -12,14 +12,17 @@ vrefsrc refsrc 0 0.6
 rref refsrc vref 10k
 ibias vbat ibias 2u
 rib vbat ibias 10meg
-xbias vbat 0 ibias vbp vbn vcp vcn bias_ok ldo_bias
+xbias vbat 0 ibias vbp vbn vcp vcn bias_ok vbpl ldo_bias
 
 itail vbat tail {tail}
 itrk vbat trk {trk}
 
 * the ready latch has powered up; this dc loop drives FB far negative while
-* B is held, which the regulator itself never does
+* B is held, which the regulator itself never does. the node set alone let
+* source stepping settle one sample in the not-ready state, so 100 kOhm on the
+* set node chooses the powered-up state, as the regulator's benches do
 .nodeset v(ready)={vdd}
+rwoke waking 0 100k
 
 * dc loop that parks B at 1.5 V, leaving an error of offset/(1 + gain)
 efb fb 0 vol='v(vref) - (v(b) - 1.5)'

@@ -9,7 +9,7 @@ vsupply vbat slewbat 0
 ibias vbat ibias 2u
 rib vbat ibias 10meg
 cib vbat ibias 1p
-xbias vbat 0 ibias vbp vbn vcp vcn bias_ok ldo_bias
+xbias vbat 0 ibias vbp vbn vcp vcn bias_ok vbpl ldo_bias
 
 * pass current over 500, into the schedule's sense diode
 isns vbat sns {sns}

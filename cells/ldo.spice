@@ -3,7 +3,7 @@
 .include ldo_divider.spice
 
 .subckt ldo VBAT VSS VOUT VREF IBIAS SEL
-xbias VBAT VSS IBIAS VBP VBN VCP VCN BIAS_OK ldo_bias
+xbias VBAT VSS IBIAS VBP VBN VCP VCN BIAS_OK VBPL ldo_bias
 xcore VBAT VSS VREF FB VOUT PGB TAIL TRK VBP VBN VCP VCN BIAS_OK SNS SEL ldo_core
 xdiv VOUT FB SEL VBAT VSS ldo_divider
 
@@ -31,11 +31,11 @@ xrtrk trk_rep PGF VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4
 * 1:500 unfiltered into the compensation schedule and the slew assist
 xrsns SNS PG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-* limiters on VBP
+* limiters on VBP, the tracking one on its filtered copy
 * a replica leaves its 1:N ratio once the pass device drops out, and an
 * unlimited copy then swamps the folding sinks and latches the loop with PG low
 xltail TAIL VBP tail_rep VBAT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xltrk TRK VBP trk_rep VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xltrk TRK VBPL trk_rep VBAT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * estimated wire from the pass drains to the load, two squares of met4
 rwire DRN VOUT {2*sw_sky130_fd_pr__res_generic_m4_rs}

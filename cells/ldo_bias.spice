@@ -1,4 +1,4 @@
-.subckt ldo_bias VBAT VSS IBIAS VBP VBN VCP VCN BIAS_OK
+.subckt ldo_bias VBAT VSS IBIAS VBP VBN VCP VCN BIAS_OK VBPL
 
 * reference diode
 * w=1.1 rather than 1, so that a unit sink still carries 1.0 uA with the
@@ -17,6 +17,17 @@ xsink_a VBP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=
 xsink_b VBP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode_a VBP VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_b VBP VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* limiter line, one unit on a diode of its own, low-pass to VBAT
+* 3.3 MOhm and 5 pF, about 10 kHz. at full load the tracking limiter sets TRK,
+* and the bias source's ripple on VBP then reached B through the tracking sinks'
+* slow gate, which the return from VBAT leads; it cost 3.8 dB of supply
+* rejection at 85 C. a diode of its own, because charging the hold from VBP
+* slowed every copy and start-up by 3.5 us. the resistor lies in an n-well on VBAT
+xlim_sink vbpl_diode VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlim_diode vbpl_diode vbpl_diode VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlim_filter vbpl_diode VBPL VBAT sky130_fd_pr__res_high_po w=0.35 l=3600
+xlim_hold VBAT VBPL sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * vcn line
 xcn_source VCN VBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,6 +59,7 @@ xok_n BIAS_OK SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 * estimated wire loads
 cw_vbn VBN VSS 5f
 cw_vbp VBP VSS 5f
+cw_vbpl VBPL VSS 5f
 cw_vcn VCN VSS 3f
 cw_vcp VCP VSS 3f
 cw_sense SENSE VSS 2f

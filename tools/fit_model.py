@@ -215,7 +215,7 @@ def worst_undershoot(time, vout, start, stop):
 
 def bias_lines():
     return ("ibias vbat ibias 2u\nrib vbat ibias 10meg\n"
-            "xbias vbat 0 ibias vbp vbn vcp vcn bias_ok ldo_bias\n")
+            "xbias vbat 0 ibias vbp vbn vcp vcn bias_ok vbpl ldo_bias\n")
 
 
 def bench_pass(corner, workdir):
@@ -333,12 +333,12 @@ def bench_replicas(corner, workdir, main):
     text = corner.preamble("pass device and its replicas")
     text += f".include {corner.cells}/ldo_bias.spice\n"
     text += f"vbat vbat 0 {vdd}\n" + bias_lines()
-    text += ".subckt replicas DRN PG PGF VBAT VBP TAIL TRK\n" + "\n".join(replica_lines(main))
+    text += ".subckt replicas DRN PG PGF VBAT VBP VBPL TAIL TRK\n" + "\n".join(replica_lines(main))
     text += "\n.ends replicas\n"
     # the pass drain at the 1.1 V range's output, the others at their loads' levels
     text += f"vg gate 0 {vdd - start}\nvdrn drn 0 1.1\n"
     text += "".join(f"v{node.lower()} {node.lower()} 0 {level}\n" for node, level in REPLICA_LEVELS.items())
-    text += "xrep drn gate gate vbat vbp tail trk replicas\n"
+    text += "xrep drn gate gate vbat vbp vbpl tail trk replicas\n"
     text += (BLOCK_CONTROL + f"dc vg {vdd - start} {vdd - stop} {-step}\n"
              "wrdata replicas.dat i(vdrn) i(vtail) i(vtrk)\n.endc\n.end\n")
     run_deck(workdir, "replicas", text, (), ["replicas.dat"])
