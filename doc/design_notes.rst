@@ -601,6 +601,7 @@ Testbench
 - In the load bench the DC sweep lost convergence above a few milliamps. It now takes two operating points.
 - An operating point of the whole regulator has several valid solutions. The ready latch held not ready gives one with the pass device off, and under ngspice's HSPICE-compatible mode, which signoff sets, gmin stepping failed at some loads and mismatch samples. The benches that take an operating point include ``guess.spice``: 100 kOhm on the latch's set node, which stands for the latch having powered up, and node sets near regulation and at the schedule's state for the load. The sign-off configurations skip gmin stepping and let ngspice fall back on 300 us of start-up transient (``optran``) where source stepping fails (see Run time). signoff notes where that fallback was used.
 - Every bench now draws its load through tanh(VOUT/50 mV), so that no operating point search finds VOUT tens of volts below ground.
+- With the limiter's bias line added to ldo_bias, the mismatch draws moved, and in one sample of the offset bench source stepping settled the ready latch not ready, which read 1432 mV of offset. The bench now holds the powered-up state with 100 kOhm on the latch's set node, as ``guess.spice`` does, and that sample reads 9.7 mV.
 - A ``.nodeset`` in the shared fixture acted as an initial condition under ``uic`` in that mode and started VOUT at 1.4 V in the start-up bench (scratch). Node sets are kept out of the fixture.
 - The loop bench holds the schedule's state with a current source of its own on each comparator node (10 kOhm against the chosen level), and holds the slope boost on by pulling its hold and switch timers to VBAT through 100 kOhm. With the parameter left at its free value the sources carry no current.
 - The function bench first built its settled error with ngspice's ``compose`` from expressions such as ``$&v1/1.1``. These were not evaluated, so the bench printed 0.215 % at tt while the sample 35 us after the 30 mA step read -2.5 mV. The error is now computed by ``tools/sampled.py`` from the waveform, with tests that include a collapsed output. Every function figure before that change was wrong, including the passes that drove the choices above, which were checked again on the printed samples.
@@ -770,6 +771,11 @@ Supply rejection
 ----------------
 
 In the first cut the error entered at the amplifier's input. A node-by-node AC run at tt showed 1 mV/V of ripple on the soft-start node, coupled from the tail through the input device's gate, and FB sitting 11 mV/V from the reference from the amplifier's own supply asymmetry. The soft start moved from 1 MOhm and 5 pF to 250 kOhm and 20 pF, which gained 0.5 dB. Part of the remainder is TRK ripple, which the sinks' slower gate now carries with a phase lag. With the wider pass device and follower, the amplifier has its gain at ss_cold and the rejection is 32.6 dB worst (ss_cold, 1.8 V range) against 21.7 dB in the first cut (sign-off run). The resistor on the tracking sinks' gate trades rejection against the overshoot after a step: at 55 kOhm the crossing of ff devices with high passives read 29.1 dB, at 35 kOhm 30.8 dB (scratch), and 100 kOhm misses the row at ff_hot itself (29.7 dB, scratch).
+
+Bias ripple at 85 C
+   The row psr_hot runs the supply rejection bench at 85 C and both battery ends with each lock corner's devices and passives, because the lock's corners put 85 C with fast devices only. On 0c390eb it read 28.90 dB with slow devices, high passives, 2.8 V and the 1.8 V range (29.24 and 29.55 dB at 3.0 and 3.3 V, 29.89 dB with typical devices at 2.8 V), and psr at ff_hot 30.58 dB (``signoff sim`` of the psr bench, extracted core). The 1 pF across the bench's bias source puts about 16 % of the unit per volt of battery ripple on every copy of IBIAS at 50 kHz. Node-by-node AC runs of that case (scratch), each holding one consumer's gate on a copy of its line with no ripple, found the tracking limiter the largest path (13.5 mV/V of 35.9 mV/V at the output, 3.9 dB). At full load it sets TRK, and TRK's ripple reaches B because the return from VBAT takes TRK directly while the tracking sinks see it through their slow gate. The sink bias source came next (6.4 mV/V), and B's wiring to ground in the drawn core about 1.3 dB. The limiter's gate now takes VBPL, one unit on a PMOS diode of its own followed by 3.3 MOhm and 5 pF to VBAT, and psr_hot reads 31.84 dB worst and psr 33.16 dB (sign-off run of 400e55f). VBPL settles with a time constant of about 20 us and is still 8 mV short of its level 100 us after power-up. Through the function bench's 30 mA step at 110 us the output now swings down to 0.25 V against 0.35 V before (tt, extracted core), while the step bench, which starts from an operating point, reads the same undershoot as before (376.8 / 337.2 / 467.9 mV).
+
+   Four other forms were tried first, on the start-up row at ss_cold in the 1.8 V range, which holds 98.9 us against its 100 us. VBP low-passed for every copy (3.3 MOhm and 10 or 20 pF to VBAT, bypassed while BIAS_OK was low) gave 32.48 dB, but BIAS_OK rises while the battery still ramps, the hold was left near VBAT and the output never came up. VBN low-passed (3.3 MOhm and 10 pF) with its tap bypassed until the detector saw the bias gave 31.85 dB and 106.0 us of start-up, and with a native bypass on a delayed detector 92.6 to 93.1 us on the schematic against 89.6 us, because the larger hold is charged from the 2 uA of the reference and the bypass barely conducts while the battery is near 1 V. The limiter's low-pass fed from VBP itself gave 31.81 dB and 102.4 us, because charging its hold took 0.35 uA from the VBP diode and slowed every copy. In the layout, a VBAT strip under B's trunk and C_B with B on its top plate moved B's wiring to ground by 3.5 and 8 fF and the rejection by 0.02 and 0.1 dB, so neither was kept.
 
 Block benches
 -------------
@@ -1035,7 +1041,7 @@ The figures marked * took VOUT below 0.1 V, where the testbench's load lets go o
 Crossings
 ---------
 
-The crossings add five corners inside the specification's ranges to the lock's three: slow and cold at 3.3 V, slow and hot at 2.8 V, fast and hot at 2.8 V, fast devices with high resistors and capacitors, and slow devices with low ones. Each block's shortest bench ran there once, outside CI, with its rows' mismatch samples, and the table below is signoff's own verdict on each row. The locked rows that the three corners meet are met at the crossings too. The supply rejection was the first to fall: with 55 kOhm on the tracking sinks' gate it read 29.1 dB with fast devices against high passives, so the resistor went back to 35 kOhm, and the row now reads 30.5 dB worst (slow and hot, 1.8 V range). The margin with the boost held on falls to 40.2 degrees at 1 mA in the 1.1 V range with slow devices against low passives, which no lock corner shows. It is listed in signoff/pending rather than mended, because a weaker boost gives back undershoot that the main row needs. The undershoot reaches 578 to 905 mV there, and the overshoot rows are open as at the lock's corners.
+The crossings add five corners inside the specification's ranges to the lock's three: slow and cold at 3.3 V, slow and hot at 2.8 V, fast and hot at 2.8 V, fast devices with high resistors and capacitors, and slow devices with low ones. Each block's shortest bench ran there once, outside CI, with its rows' mismatch samples, and the table below is signoff's own verdict on each row. The locked rows that the three corners meet are met at the crossings too. The supply rejection was the first to fall: with 55 kOhm on the tracking sinks' gate it read 29.1 dB with fast devices against high passives, so the resistor went back to 35 kOhm. With slow or typical devices at 85 C it later fell below 30 dB on the extracted core, which the row psr_hot now holds in CI at the lock's devices and passives (Supply rejection, Bias ripple at 85 C). After that fix the psr bench at the five crossings reads 31.84 dB worst (slow and hot, 1.8 V range) and 32.41 dB with fast devices against high passives (``signoff sim`` of the psr bench on 400e55f, extracted core). The table below was not rerun after it. The margin with the boost held on falls to 40.2 degrees at 1 mA in the 1.1 V range with slow devices against low passives, which no lock corner shows. It is listed in signoff/pending rather than mended, because a weaker boost gives back undershoot that the main row needs. The undershoot reaches 578 to 905 mV there, and the overshoot rows are open as at the lock's corners.
 
 .. crossings table begins
 

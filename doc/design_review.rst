@@ -185,3 +185,7 @@ The first cut changed the architecture in the first four places below, and the r
      - minor
      - The replica has a gate bias of its own.
      - row phase_margin.
+   * - At 85 C with slow devices, ripple through the bias source's 1 pF reached TRK by the limiter's gate, and supply rejection fell to 28.9 dB.
+     - serious
+     - The limiter has its own bias line, low-passed to VBAT.
+     - rows psr, psr_hot.
