@@ -44,7 +44,7 @@ layout-plot: layout
 	$(PY) tools/plot_layout.py build/gds/ldo_core.gds doc/layout.png
 
 # the regulator's main job: power-up, load steps and both range changes at tt
-sim: layout
+sim: layout model
 	$(SIGNOFF) sim signoff/ldo.toml function --corner tt
 	$(PY) tools/plot_function.py build/signoff/ldo.sim.function/spec/function/tt/function.dat build/function.png
 
